@@ -1,0 +1,62 @@
+bias start-up from supply ramps of 1 us and 1 ms
+.include ../cells/sieve_bias.spice
+
+* xhigh_po coefficient, restored in the control block
+.param xhigh_tc = 1
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+
+.param tramp = 1u
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+
+* code 16 through 1 kOhm
+rt4 vdd trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+
+xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc vdd 0 sieve_bias
+
+* receiver diodes at gm/Id = 10
+* ib3k1 goes through a 0 V probe and carries 2 x I_ref
+vprobe ib3k1 ib3k1_rx 0
+xload1 ib3k1_rx ib3k1_rx 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload2 ib3k2 ib3k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload3 ib3kc ib3kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload4 ib20k1 ib20k1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload5 ib20k2 ib20k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload6 ib20kc ib20kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload7 ib100k1 ib100k1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload8 ib100k2 ib100k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload9 ib100kc ib100kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xloadopa ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.5 l=19 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+
+.control
+* each ramp starts from t = 0 with every node at 0 V
+foreach ramp 1e-6 1e-3
+  let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+  alterparam xhigh_tc = $&tcf
+  alterparam tramp = $ramp
+  reset
+  let tstop = $ramp + 400e-6
+  tran 0.1u $&tstop 0 1u uic
+
+  * I_ref read from one output, which carries twice I_ref
+  let iref = i(vprobe)/2
+  let tail = tstop - 20e-6
+  meas tran ifinal avg iref from=$&tail to=$&tstop
+  let t95 = 0.95*$ramp
+  let err = abs(iref/ifinal - 1)
+  let tsettle = 0
+  meas tran tsettle when err=0.05 cross=last
+  let settle = (tsettle - t95)*1e6
+  if settle < 0
+    let settle = 0
+  end
+  echo "ramp $ramp: ifinal $&ifinal tsettle $&tsettle"
+  if ifinal > 0.05e-6
+    echo "settle_us = $&settle"
+  end
+end
+.endc
+.end
