@@ -31,6 +31,10 @@ xload8 ib100k2 ib100k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 
 xload9 ib100kc ib100kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xloadopa ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.5 l=19 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
+* gear integration, because trapezoidal ringing corrupts the probe current
+* long after the nodes have settled
+.option method=gear
+
 .control
 * each ramp starts from t = 0 with every node at 0 V
 foreach ramp 1e-6 1e-3
@@ -45,16 +49,18 @@ foreach ramp 1e-6 1e-3
   let iref = i(vprobe)/2
   let tail = tstop - 20e-6
   meas tran ifinal avg iref from=$&tail to=$&tstop
-  let t95 = 0.95*$ramp
   let err = abs(iref/ifinal - 1)
-  let tsettle = 0
+  let tsettle = -1
   meas tran tsettle when err=0.05 cross=last
-  let settle = (tsettle - t95)*1e6
+  let settle = (tsettle - 0.95*$ramp)*1e6
   if settle < 0
     let settle = 0
   end
-  echo "ramp $ramp: ifinal $&ifinal tsettle $&tsettle"
-  if ifinal > 0.05e-6
+
+  * no figure for a dead or unsettled bias, so the row fails
+  let errend = err[length(err) - 1]
+  echo "ramp $ramp s: I_ref $&ifinal A, last 5 % crossing at $&tsettle s"
+  if ifinal > 0.05e-6 & tsettle > 0 & errend < 0.05
     echo "settle_us = $&settle"
   end
 end

@@ -1,0 +1,25 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: main check test signoff deps clean
+
+main: deps
+	signoff sim signoff/fieldsieve.toml chain --corner tt
+
+check: test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+deps:
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+clean:
+	rm -rf build

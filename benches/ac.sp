@@ -1,0 +1,44 @@
+field-sieve passband transimpedance and node capacitance
+.include macro.spice
+
+vdd vdd 0 {vdd}
+isensor vref iin dc 0 ac 1
+
+* differential test current into each section's outputs, off for the gain sweep
+iprobe3p 0 out3p dc 0 ac 0
+iprobe3n out3n 0 dc 0 ac 0
+iprobe20p 0 out20p dc 0 ac 0
+iprobe20n out20n 0 dc 0 ac 0
+iprobe100p 0 out100p dc 0 ac 0
+iprobe100n out100n 0 dc 0 ac 0
+
+.control
+let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+alterparam xhigh_tc = $&tcf
+reset
+
+ac lin 1 100 100
+let gain3 = db(v(out3p) - v(out3n))
+let gain20 = db(v(out20p) - v(out20n))
+let gain100 = db(v(out100p) - v(out100n))
+echo "gain_dbohm = $&gain3"
+echo "gain_dbohm = $&gain20"
+echo "gain_dbohm = $&gain100"
+
+* node capacitance well above each corner, where the load OTA's conductance is small beside it
+alter isensor ac = 0
+alter iprobe3p ac = 1
+alter iprobe3n ac = 1
+alter iprobe20p ac = 1
+alter iprobe20n ac = 1
+alter iprobe100p ac = 1
+alter iprobe100n ac = 1
+ac lin 1 1meg 1meg
+let node3 = 1e12*imag(2/(v(out3p) - v(out3n)))/(2*pi*1meg)
+let node20 = 1e12*imag(2/(v(out20p) - v(out20n)))/(2*pi*1meg)
+let node100 = 1e12*imag(2/(v(out100p) - v(out100n)))/(2*pi*1meg)
+echo "node_pf_3k = $&node3"
+echo "node_pf_20k = $&node20"
+echo "node_pf_100k = $&node100"
+.endc
+.end

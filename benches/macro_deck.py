@@ -1,0 +1,90 @@
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+from corner import MeasurementError, corner_frequency  # noqa: E402
+from spice import Session  # noqa: E402
+
+PARENT_CELLS = ("sieve_tia", "sieve_lowpass_3k", "sieve_lowpass_20k", "sieve_lowpass_100k", "field_sieve")
+
+CHANNELS = {
+    "3k": ("out3p", "out3n", 3e3),
+    "20k": ("out20p", "out20n", 20e3),
+    "100k": ("out100p", "out100n", 100e3),
+}
+
+# the kit's first and second order coefficients of the xhigh_po body at 2000 ohm/sq
+XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
+XHIGH_TC2 = 2.7e-6
+
+
+def xhigh_scale(temp):
+    return 1 + XHIGH_TC1 * (temp - 25) + XHIGH_TC2 * (temp - 25) ** 2
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def write_deck(title, lines):
+    """A deck of the whole macro on signoff's header and leaf netlist, plus the bench's own lines."""
+    folder = environment("SIGNOFF_DIR")
+    parts = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    parts += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in PARENT_CELLS]
+    parts.append(f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}")
+    parts += list(lines)
+    parts.append(".end")
+    path = os.path.join(folder, "bench.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(parts) + "\n")
+    return path, os.path.join(folder, "ngspice.log")
+
+
+class Macro:
+    """The whole macro in one ngspice process: temperature, supply and code set in place."""
+
+    def __init__(self, title, lines):
+        deck, log = write_deck(title, lines)
+        self.session = Session(deck, log)
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.code = 16
+
+    def condition(self, temp, vdd, code):
+        for name, value in (("xhigh_tc", xhigh_scale(temp)), ("vdd", vdd), ("code", code)):
+            self.session.command(f"alterparam {name} = {value!r}")
+        self.session.command("reset")
+        # reset reloads the deck's own .temp, so the temperature is set after it
+        self.session.command(f"option temp = {temp!r}")
+        self.session.check(f"setting {temp} C, {vdd} V, code {code}")
+        self.temp, self.vdd, self.code = temp, vdd, code
+
+    def set_code(self, code):
+        if not 0 <= code <= 31:
+            raise MeasurementError(f"code {code} is outside 0 to 31")
+        for bit in range(5):
+            level = self.vdd if code >> bit & 1 else 0.0
+            self.session.command(f"alter vtrim{bit} dc = {level!r}")
+        self.code = code
+
+    def sweep(self, start_hz=1.0, stop_hz=1e6, points_per_decade=40):
+        self.session.run(f"ac dec {points_per_decade} {start_hz} {stop_hz}")
+        return self.session.vector("frequency").real
+
+    def response(self, channel):
+        positive, negative, _ = CHANNELS[channel]
+        return self.session.vector(f"v({positive})") - self.session.vector(f"v({negative})")
+
+    def corners(self):
+        frequency = self.sweep()
+        return {channel: corner_frequency(frequency, self.response(channel)) for channel in CHANNELS}
+
+    def probe(self, expression):
+        self.session.command(f"let probe_value = {expression}")
+        self.session.check(f"reading {expression}")
+        return self.session.scalar("probe_value")

@@ -1,0 +1,70 @@
+import math
+import re
+import sys
+
+from macro_deck import Macro, MeasurementError, environment, xhigh_scale
+
+BOLTZMANN = 1.380649e-23
+START_HZ = 1.0
+STOP_HZ = 1e5
+XHIGH_LINE = re.compile(r"^\s*(x\S+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_xhigh_po\b(.*)$", re.IGNORECASE)
+
+
+def feedback_xhigh_resistors(netlist_path):
+    """Geometry of every xhigh_po resistor in the TIA feedback cell of the leaf netlist."""
+    found, inside = [], False
+    with open(netlist_path) as handle:
+        for line in handle:
+            words = line.lower().split()
+            if words[:2] == [".subckt", "sieve_tia_feedback"]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                break
+            elif inside:
+                match = XHIGH_LINE.match(line)
+                if match:
+                    found.append(match.group(2).split("$")[0].strip())
+    if not found:
+        raise MeasurementError("no res_xhigh_po found in sieve_tia_feedback")
+    return found
+
+
+def main():
+    temp = float(environment("SIGNOFF_TEMP"))
+    resistors = feedback_xhigh_resistors(environment("SIGNOFF_NETLIST"))
+
+    # each xhigh_po of the feedback is copied alone and read at 1 uA, with the feedback cell whole beside them
+    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1"]
+    for index, geometry in enumerate(resistors):
+        lines += [f"xcopy{index} copy{index} 0 0 sky130_fd_pr__res_xhigh_po {geometry}", f"icopy{index} 0 copy{index} dc 1u"]
+    lines += ["xfeedback_copy feedback_copy 0 0 sieve_tia_feedback", "ifeedback_copy 0 feedback_copy dc 1u"]
+    macro = Macro("field-sieve input-referred noise", lines)
+    macro.condition(temp, float(environment("SIGNOFF_VDD")), 16)
+
+    macro.session.run("op")
+    xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(len(resistors)))
+    feedback_ohm = macro.session.scalar("v(feedback_copy)") / 1e-6
+
+    plot = macro.session.run(f"noise v(out100p,out100n) isensor dec 20 {START_HZ} {STOP_HZ}")
+    simulated = macro.session.scalar(f"{plot}.inoise_total")
+
+    # the xhigh_po bodies are silent in ngspice, so their 4kT/R is referred through Rf by hand
+    kelvin = temp + 273.15
+    xhigh = math.sqrt(4 * BOLTZMANN * kelvin * xhigh_ohm / feedback_ohm ** 2 * (STOP_HZ - START_HZ))
+    total = math.hypot(simulated, xhigh)
+
+    print(f"feedback_mohm = {feedback_ohm / 1e6:.4f}")
+    print(f"feedback_xhigh_mohm = {xhigh_ohm / 1e6:.4f}")
+    print(f"xhigh_scale = {xhigh_scale(temp):.4f}")
+    print(f"in_sim_na = {simulated * 1e9:.4f}")
+    print(f"in_xhigh_na = {xhigh * 1e9:.4f}")
+    print(f"in_rms_na = {total * 1e9:.4f}")
+    macro.session.close()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

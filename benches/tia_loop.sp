@@ -1,0 +1,89 @@
+field-sieve tia loop gain with the sensor at its input
+.include ../cells/sieve_opamp.spice
+.include ../cells/sieve_tia_feedback.spice
+.include ../cells/sieve_bias.spice
+.include ../cells/sieve_ota_3k.spice
+.include ../cells/sieve_ota_20k.spice
+.include ../cells/sieve_ota_100k.spice
+.include ../cells/sieve_cmfb.spice
+.include ../cells/sieve_lowpass_3k.spice
+.include ../cells/sieve_lowpass_20k.spice
+.include ../cells/sieve_lowpass_100k.spice
+
+.param xhigh_tc = 1
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+
+vdd vdd 0 {vdd}
+
+* reference through its source impedance
+vreference vref_source 0 0.9
+rreference vref_source vref 1k
+creference vref 0 10n
+
+* sensor body
+rsensor iin vref 10meg
+csensor iin vref 10p
+
+* bias at mid code, trim bits through 1 kohm
+.param code = 16
+vtrim4 trim4_source 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim3 trim3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vtrim2 trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vtrim1 trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vtrim0 trim0_source 0 {vdd*(code - 2*floor(code/2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc vdd 0 sieve_bias
+
+* loop broken between the opamp output and the feedback network.
+* the 0 V source and the current source give the two injections of the
+* two-run method, so both sides keep their operating point and loading.
+xopamp vref iin vamp ibopa vdd 0 sieve_opamp
+vprobe vfb vamp dc 0 ac 1
+iprobe 0 vfb dc 0 ac 0
+xfeedback iin vfb 0 sieve_tia_feedback
+
+* the three sections load the tia output, each with its adc load
+xlowpass3k vamp vref vref out3p out3n ib3k1 ib3k2 ib3kc vdd 0 sieve_lowpass_3k
+xlowpass20k vamp vref vref out20p out20n ib20k1 ib20k2 ib20kc vdd 0 sieve_lowpass_20k
+xlowpass100k vamp vref vref out100p out100n ib100k1 ib100k2 ib100kc vdd 0 sieve_lowpass_100k
+cload3p out3p 0 0.5p
+cload3n out3n 0 0.5p
+cload20p out20p 0 0.5p
+cload20n out20n 0 0.5p
+cload100p out100p 0 0.5p
+cload100n out100n 0 0.5p
+
+.control
+let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+alterparam xhigh_tc = $&tcf
+reset
+
+op
+echo "vout_dc_v = $&v(vamp)"
+
+* voltage injection, then current injection
+ac dec 40 10 1g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+
+* return ratio from the two runs, derived for a loop whose amplifier side
+* has a finite output impedance
+let v1 = ac1.v(vfb)
+let i1 = -ac1.i(vprobe)
+let v2 = ac2.v(vfb)
+let i2 = -ac2.i(vprobe)
+let loop = (-i2*v1 - v1*v1)/(v1*v1 + v2*i1)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac loop_lf_db find loop_db at=100
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac crossover_phase find loop_phase when loop_db=0 fall=1
+let pm = 180 + crossover_phase
+echo "pm_deg = $&pm"
+.endc
+.end
