@@ -24,6 +24,7 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc vdd 0 sieve_bias
+* opamp bias receiver
 xloadopa ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.5 l=19 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * 3k section, loop broken between the cmfb output (c3a) and the transconductors (c3b)
@@ -34,24 +35,25 @@ xgm2_3 o3n o3p o3p o3n c3b ib3k2 vdd 0 sieve_ota_3k
 xcmfb3 o3p o3n vref c3a ib3kc vdd 0 sieve_cmfb
 vinj3 c3b c3a dc 0 ac {v3}
 iinj3 0 c3a dc 0 ac {i3}
-xc3p0 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p1 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p2 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p3 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p4 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p5 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p6 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3p7 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
+* the parent's capacitors and wire loads, and the adc load
+xc3p0 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p1 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p2 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p3 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p4 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p5 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p6 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3p7 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
 cw3p o3p 0 50f
 cl3p o3p 0 0.5p
-xc3n0 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n1 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n2 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n3 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n4 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n5 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n6 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
-xc3n7 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=32.95 l=32.95
+xc3n0 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n1 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n2 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n3 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n4 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n5 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n6 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+xc3n7 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
 cw3n o3n 0 50f
 cl3n o3n 0 0.5p
 
@@ -63,14 +65,15 @@ xgm2_20 o20n o20p o20p o20n c20b ib20k2 vdd 0 sieve_ota_20k
 xcmfb20 o20p o20n vref c20a ib20kc vdd 0 sieve_cmfb
 vinj20 c20b c20a dc 0 ac {v20}
 iinj20 0 c20a dc 0 ac {i20}
-xc20p0 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.15 l=33.15
-xc20p1 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.15 l=33.15
-xc20p2 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.15 l=33.15
+* the parent's capacitors and wire loads, and the adc load
+xc20p0 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23
+xc20p1 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23
+xc20p2 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23
 cw20p o20p 0 50f
 cl20p o20p 0 0.5p
-xc20n0 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.15 l=33.15
-xc20n1 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.15 l=33.15
-xc20n2 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.15 l=33.15
+xc20n0 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23
+xc20n1 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23
+xc20n2 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23
 cw20n o20n 0 50f
 cl20n o20n 0 0.5p
 
@@ -82,18 +85,20 @@ xgm2_100 o100n o100p o100p o100n c100b ib100k2 vdd 0 sieve_ota_100k
 xcmfb100 o100p o100n vref c100a ib100kc vdd 0 sieve_cmfb
 vinj100 c100b c100a dc 0 ac {v100}
 iinj100 0 c100a dc 0 ac {i100}
-xc100p0 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=32.41 l=32.41
-xc100p1 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=32.41 l=32.41
-xc100p2 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=32.41 l=32.41
+* the parent's capacitors and wire loads, and the adc load
+xc100p0 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=33.80 l=33.80
+xc100p1 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=33.80 l=33.80
+xc100p2 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=33.80 l=33.80
 cw100p o100p 0 50f
 cl100p o100p 0 0.5p
-xc100n0 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=32.41 l=32.41
-xc100n1 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=32.41 l=32.41
-xc100n2 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=32.41 l=32.41
+xc100n0 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=33.80 l=33.80
+xc100n1 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=33.80 l=33.80
+xc100n2 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=33.80 l=33.80
 cw100n o100n 0 50f
 cl100n o100n 0 0.5p
 
 .control
+* middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2), voltage run then current run for each section
 let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
 alterparam xhigh_tc = $&tcf
 alterparam v3 = 1

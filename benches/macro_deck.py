@@ -31,6 +31,21 @@ def environment(name):
     return value
 
 
+def subcircuit_lines(netlist_path, cell):
+    """Device lines of one subcircuit in signoff's leaf netlist."""
+    found, inside = [], False
+    with open(netlist_path) as handle:
+        for line in handle:
+            words = line.lower().split()
+            if words[:2] == [".subckt", cell]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                return found
+            elif inside and words and words[0][0] in "xmrc":
+                found.append(line.split("$")[0].strip())
+    raise MeasurementError(f"no subcircuit {cell} in {netlist_path}")
+
+
 def write_deck(title, lines):
     """A deck of the whole macro on signoff's header and leaf netlist, plus the bench's own lines."""
     folder = environment("SIGNOFF_DIR")

@@ -1,29 +1,20 @@
 import math
-import re
 import sys
 
-from macro_deck import Macro, MeasurementError, environment, xhigh_scale
+from macro_deck import Macro, MeasurementError, environment, subcircuit_lines, xhigh_scale
 
 BOLTZMANN = 1.380649e-23
 START_HZ = 1.0
 STOP_HZ = 1e5
-XHIGH_LINE = re.compile(r"^\s*(x\S+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_xhigh_po\b(.*)$", re.IGNORECASE)
 
 
 def feedback_xhigh_resistors(netlist_path):
-    """Geometry of every xhigh_po resistor in the TIA feedback cell of the leaf netlist."""
-    found, inside = [], False
-    with open(netlist_path) as handle:
-        for line in handle:
-            words = line.lower().split()
-            if words[:2] == [".subckt", "sieve_tia_feedback"]:
-                inside = True
-            elif inside and words[:1] == [".ends"]:
-                break
-            elif inside:
-                match = XHIGH_LINE.match(line)
-                if match:
-                    found.append(match.group(2).split("$")[0].strip())
+    """Geometry of every xhigh_po resistor in the TIA feedback cell."""
+    found = []
+    for line in subcircuit_lines(netlist_path, "sieve_tia_feedback"):
+        words = line.split()
+        if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_xhigh_po":
+            found.append(" ".join(words[5:]))
     if not found:
         raise MeasurementError("no res_xhigh_po found in sieve_tia_feedback")
     return found

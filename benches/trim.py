@@ -1,6 +1,6 @@
 import sys
 
-from macro_deck import CHANNELS, Macro, MeasurementError
+from macro_deck import CHANNELS, Macro, MeasurementError, environment, subcircuit_lines
 from corner import error_percent, first_order_corner, nearer_code
 
 TRIM_TEMP = 27.0
@@ -12,7 +12,15 @@ TEST_HZ = 20e3
 HOLD_CONDITIONS = ((0.0, 1.62), (85.0, 1.62), (0.0, 1.98), (85.0, 1.98))
 
 # the bias core diode, printed at every step to show the mismatch draw is kept
-PROBE = "@m.xdut.xbias.xmref0.msky130_fd_pr__nfet_01v8_lvt[vth]"
+
+
+def probe_device():
+    """The bias core's first nfet, whose threshold is printed at every step to show the draw is kept."""
+    for line in subcircuit_lines(environment("SIGNOFF_NETLIST"), "sieve_bias"):
+        words = line.split()
+        if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8_lvt":
+            return f"@m.xdut.xbias.{words[0].lower()}.msky130_fd_pr__nfet_01v8_lvt[vth]"
+    raise MeasurementError("sieve_bias has no nfet_01v8_lvt to probe")
 
 
 def two_tone_corner(macro):
@@ -25,19 +33,19 @@ def two_tone_corner(macro):
     return first_order_corner(magnitude[-1] / magnitude[0], TEST_HZ, REFERENCE_HZ)
 
 
-def measure(macro, code, step, corners):
+def measure(macro, code, step, corners, probe):
     macro.set_code(code)
     corners[code] = two_tone_corner(macro)
     print(f"search step {step}: code {code}, 20 kHz channel corner {corners[code]:.1f} Hz")
-    print(f"probe_vth_v = {macro.probe(PROBE):.6f}")
+    print(f"probe_vth_v = {macro.probe(probe):.6f}")
 
 
-def search(macro):
+def search(macro, probe):
     """Five binary steps for the highest code at or below 20 kHz, then the nearer of it and the next code."""
     corners = {}
     code = 0
     for step, bit in enumerate((16, 8, 4, 2, 1), start=1):
-        measure(macro, code | bit, step, corners)
+        measure(macro, code | bit, step, corners, probe)
         if corners[code | bit] <= TEST_HZ:
             code |= bit
 
@@ -46,7 +54,7 @@ def search(macro):
         if candidate > 31:
             continue
         if candidate not in corners:
-            measure(macro, candidate, 6, corners)
+            measure(macro, candidate, 6, corners, probe)
         candidates.append((candidate, corners[candidate]))
     return nearer_code(candidates, TEST_HZ)[0]
 
@@ -54,18 +62,19 @@ def search(macro):
 def main(mode):
     if mode not in ("trim", "hold"):
         raise MeasurementError("mode must be trim or hold")
+    probe = probe_device()
     macro = Macro(f"field-sieve {mode} search", ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1"])
 
     macro.condition(TRIM_TEMP, TRIM_VDD, MID_CODE)
     for channel, corner in macro.corners().items():
         print(f"mid_code_fc_hz_{channel} = {corner:.1f}")
-    print(f"probe_vth_v = {macro.probe(PROBE):.6f}")
+    print(f"probe_vth_v = {macro.probe(probe):.6f}")
 
-    code = search(macro)
+    code = search(macro, probe)
     macro.set_code(code)
     trimmed = macro.corners()
     print(f"trim_code = {code}")
-    print(f"probe_vth_v = {macro.probe(PROBE):.6f}")
+    print(f"probe_vth_v = {macro.probe(probe):.6f}")
     for channel, corner in trimmed.items():
         print(f"trimmed_fc_hz_{channel} = {corner:.1f}")
         if mode == "trim":

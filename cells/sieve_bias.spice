@@ -20,7 +20,7 @@ xmcpd vp vp pb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40
 
 * start-up
 * the pull-up holds kick high until the sense device sees the core current.
-* once the core runs, kick sits within 50 mV of VSS and both kick devices leak
+* once the core runs, kick sits within 0.1 V of VSS and both kick devices leak
 * a few pA at most.
 xmpua kick VSS mpu_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 160 um stack, about 0.14 uA
 xmpub mpu_1 VSS mpu_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 160 um stack, about 0.14 uA
@@ -42,23 +42,22 @@ xmo2 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=19 nf=1 ad=0.2175 as=0.2
 xmo3 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=19 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ copy of xmref
 xmo4 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=19 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ copy of xmref
 xmco vpo vn od VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ four times xmcnd
-xmpo1a po vpo mpo1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo1b mpo1_1 vpo mpo1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo1c mpo1_2 vpo mpo1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo1d mpo1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo2a po vpo mpo2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo2b mpo2_1 vpo mpo2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo2c mpo2_2 vpo mpo2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo2d mpo2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo3a po vpo mpo3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo3b mpo3_1 vpo mpo3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo3c mpo3_2 vpo mpo3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo3d mpo3_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo4a po vpo mpo4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo4b mpo4_1 vpo mpo4_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo4c mpo4_2 vpo mpo4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmpo4d mpo4_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, I_ref
-xmcpo vpo vpo po VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ diode copy of the output cascodes, 4 x I_ref
+xmpo1a vpo vpo mpo1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo1b mpo1_1 vpo mpo1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo1c mpo1_2 vpo mpo1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo1d mpo1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo2a vpo vpo mpo2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo2b mpo2_1 vpo mpo2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo2c mpo2_2 vpo mpo2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo2d mpo2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo3a vpo vpo mpo3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo3b mpo3_1 vpo mpo3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo3c mpo3_2 vpo mpo3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo3d mpo3_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo4a vpo vpo mpo4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo4b mpo4_1 vpo mpo4_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo4c mpo4_2 vpo mpo4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
+xmpo4d mpo4_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
 
 * resistor string
 * one unit is xhigh_po in series with high_po, 10.6 kOhm and -0.45e-3/K
@@ -213,108 +212,98 @@ xrh66 ru66 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
 xmtrim0 s1 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 3.1 % of one unit, ss 1.62 V 85 C
 
 * current outputs
-* IBOPA uses short units, which carry about 10 % more than a matched unit at the
+* IBOPA uses short units, which carry about 13 % more than a matched unit at the
 * same W/L, so 9 of them give 10 x I_ref.
-xmibopa_1 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_2 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_3 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_4 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_5 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_6 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_7 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_8 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmibopa_9 ibopa_c vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
-xmcibopa IBOPA vpo ibopa_c VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmibopa_1 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_2 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_3 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_4 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_5 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_6 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_7 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_8 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
+xmibopa_9 IBOPA vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the matched unit
 
-xmib3k1_1a ib3k1_c vpo mib3k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_1b mib3k1_1_1 vpo mib3k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_1c mib3k1_1_2 vpo mib3k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_1d mib3k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_2a ib3k1_c vpo mib3k1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_2b mib3k1_2_1 vpo mib3k1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_2c mib3k1_2_2 vpo mib3k1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k1_2d mib3k1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib3k1 IB3K1 vpo ib3k1_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib3k1_1a IB3K1 vpo mib3k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_1b mib3k1_1_1 vpo mib3k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_1c mib3k1_1_2 vpo mib3k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_1d mib3k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_2a IB3K1 vpo mib3k1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_2b mib3k1_2_1 vpo mib3k1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_2c mib3k1_2_2 vpo mib3k1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k1_2d mib3k1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib3k2_1a ib3k2_c vpo mib3k2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_1b mib3k2_1_1 vpo mib3k2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_1c mib3k2_1_2 vpo mib3k2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_1d mib3k2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_2a ib3k2_c vpo mib3k2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_2b mib3k2_2_1 vpo mib3k2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_2c mib3k2_2_2 vpo mib3k2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3k2_2d mib3k2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib3k2 IB3K2 vpo ib3k2_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib3k2_1a IB3K2 vpo mib3k2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_1b mib3k2_1_1 vpo mib3k2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_1c mib3k2_1_2 vpo mib3k2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_1d mib3k2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_2a IB3K2 vpo mib3k2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_2b mib3k2_2_1 vpo mib3k2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_2c mib3k2_2_2 vpo mib3k2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3k2_2d mib3k2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib3kc_1a ib3kc_c vpo mib3kc_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_1b mib3kc_1_1 vpo mib3kc_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_1c mib3kc_1_2 vpo mib3kc_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_1d mib3kc_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_2a ib3kc_c vpo mib3kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_2b mib3kc_2_1 vpo mib3kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_2c mib3kc_2_2 vpo mib3kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib3kc_2d mib3kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib3kc IB3KC vpo ib3kc_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib3kc_1a IB3KC vpo mib3kc_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_1b mib3kc_1_1 vpo mib3kc_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_1c mib3kc_1_2 vpo mib3kc_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_1d mib3kc_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_2a IB3KC vpo mib3kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_2b mib3kc_2_1 vpo mib3kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_2c mib3kc_2_2 vpo mib3kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib3kc_2d mib3kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib20k1_1a ib20k1_c vpo mib20k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_1b mib20k1_1_1 vpo mib20k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_1c mib20k1_1_2 vpo mib20k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_1d mib20k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_2a ib20k1_c vpo mib20k1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_2b mib20k1_2_1 vpo mib20k1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_2c mib20k1_2_2 vpo mib20k1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k1_2d mib20k1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib20k1 IB20K1 vpo ib20k1_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib20k1_1a IB20K1 vpo mib20k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_1b mib20k1_1_1 vpo mib20k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_1c mib20k1_1_2 vpo mib20k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_1d mib20k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_2a IB20K1 vpo mib20k1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_2b mib20k1_2_1 vpo mib20k1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_2c mib20k1_2_2 vpo mib20k1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_2d mib20k1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib20k2_1a ib20k2_c vpo mib20k2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_1b mib20k2_1_1 vpo mib20k2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_1c mib20k2_1_2 vpo mib20k2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_1d mib20k2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_2a ib20k2_c vpo mib20k2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_2b mib20k2_2_1 vpo mib20k2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_2c mib20k2_2_2 vpo mib20k2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20k2_2d mib20k2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib20k2 IB20K2 vpo ib20k2_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib20k2_1a IB20K2 vpo mib20k2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_1b mib20k2_1_1 vpo mib20k2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_1c mib20k2_1_2 vpo mib20k2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_1d mib20k2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_2a IB20K2 vpo mib20k2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_2b mib20k2_2_1 vpo mib20k2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_2c mib20k2_2_2 vpo mib20k2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k2_2d mib20k2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib20kc_1a ib20kc_c vpo mib20kc_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_1b mib20kc_1_1 vpo mib20kc_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_1c mib20kc_1_2 vpo mib20kc_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_1d mib20kc_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_2a ib20kc_c vpo mib20kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_2b mib20kc_2_1 vpo mib20kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_2c mib20kc_2_2 vpo mib20kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib20kc_2d mib20kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib20kc IB20KC vpo ib20kc_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib20kc_1a IB20KC vpo mib20kc_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_1b mib20kc_1_1 vpo mib20kc_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_1c mib20kc_1_2 vpo mib20kc_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_1d mib20kc_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_2a IB20KC vpo mib20kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_2b mib20kc_2_1 vpo mib20kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_2c mib20kc_2_2 vpo mib20kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20kc_2d mib20kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib100k1_1a ib100k1_c vpo mib100k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_1b mib100k1_1_1 vpo mib100k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_1c mib100k1_1_2 vpo mib100k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_1d mib100k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_2a ib100k1_c vpo mib100k1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_2b mib100k1_2_1 vpo mib100k1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_2c mib100k1_2_2 vpo mib100k1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k1_2d mib100k1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib100k1 IB100K1 vpo ib100k1_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib100k1_1a IB100K1 vpo mib100k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_1b mib100k1_1_1 vpo mib100k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_1c mib100k1_1_2 vpo mib100k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_1d mib100k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_2a IB100K1 vpo mib100k1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_2b mib100k1_2_1 vpo mib100k1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_2c mib100k1_2_2 vpo mib100k1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_2d mib100k1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib100k2_1a ib100k2_c vpo mib100k2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_1b mib100k2_1_1 vpo mib100k2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_1c mib100k2_1_2 vpo mib100k2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_1d mib100k2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_2a ib100k2_c vpo mib100k2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_2b mib100k2_2_1 vpo mib100k2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_2c mib100k2_2_2 vpo mib100k2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100k2_2d mib100k2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib100k2 IB100K2 vpo ib100k2_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib100k2_1a IB100K2 vpo mib100k2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_1b mib100k2_1_1 vpo mib100k2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_1c mib100k2_1_2 vpo mib100k2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_1d mib100k2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_2a IB100K2 vpo mib100k2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_2b mib100k2_2_1 vpo mib100k2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_2c mib100k2_2_2 vpo mib100k2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k2_2d mib100k2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
-xmib100kc_1a ib100kc_c vpo mib100kc_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_1b mib100kc_1_1 vpo mib100kc_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_1c mib100kc_1_2 vpo mib100kc_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_1d mib100kc_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_2a ib100kc_c vpo mib100kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_2b mib100kc_2_1 vpo mib100kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_2c mib100kc_2_2 vpo mib100kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmib100kc_2d mib100kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=16 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched unit, sigma about 0.2 % per output
-xmcib100kc IB100KC vpo ib100kc_c VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode in weak inversion, output down to VSS + 1.1 V at ss
+xmib100kc_1a IB100KC vpo mib100kc_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_1b mib100kc_1_1 vpo mib100kc_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_1c mib100kc_1_2 vpo mib100kc_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_1d mib100kc_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_2a IB100KC vpo mib100kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_2b mib100kc_2_1 vpo mib100kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_2c mib100kc_2_2 vpo mib100kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100kc_2d mib100kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
 
 * wire-load estimates
 cibopa IBOPA VSS 50f $ estimate, output crosses the macro

@@ -232,40 +232,76 @@ xonb on_1 mn on_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=19 nf=1 ad=0.1827 as=
 xonc on_2 mn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=19 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ one eighth of 0.325 uA, long for mirror matching
 
 * common-mode sources and fixed sinks
+* the sinks take about twice the mirror output so that the common-mode sources, at full cmfb
+* swing, can still lift the outputs with the load transconductor off. this keeps the section
+* from latching with its outputs low.
+* each sink unit is twice the bias unit length for output resistance, and its width is set to carry the unit current
 xcmpa OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 60 nA at 0.2 uA in the cmfb diode, stacked for output resistance
 xcmpb cmp_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 60 nA at 0.2 uA in the cmfb diode, stacked for output resistance
 xcmna OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 60 nA at 0.2 uA in the cmfb diode, stacked for output resistance
 xcmnb cmn_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 60 nA at 0.2 uA in the cmfb diode, stacked for output resistance
-xsinkp0a OUTP IB sinkp0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp0b sinkp0_1 IB sinkp0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp0c sinkp0_2 IB sinkp0_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp0d sinkp0_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn0a OUTN IB sinkn0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn0b sinkn0_1 IB sinkn0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn0c sinkn0_2 IB sinkn0_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn0d sinkn0_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp1a OUTP IB sinkp1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp1b sinkp1_1 IB sinkp1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp1c sinkp1_2 IB sinkp1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp1d sinkp1_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn1a OUTN IB sinkn1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn1b sinkn1_1 IB sinkn1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn1c sinkn1_2 IB sinkn1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn1d sinkn1_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp2a OUTP IB sinkp2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp2b sinkp2_1 IB sinkp2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp2c sinkp2_2 IB sinkp2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp2d sinkp2_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn2a OUTN IB sinkn2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn2b sinkn2_1 IB sinkn2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn2c sinkn2_2 IB sinkn2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn2d sinkn2_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp3a OUTP IB sinkp3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp3b sinkp3_1 IB sinkp3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp3c sinkp3_2 IB sinkp3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkp3d sinkp3_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn3a OUTN IB sinkn3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn3b sinkn3_1 IB sinkn3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn3c sinkn3_2 IB sinkn3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
-xsinkn3d sinkn3_3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0a OUTP IB sinkp0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0b sinkp0_1 IB sinkp0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0c sinkp0_2 IB sinkp0_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0d sinkp0_3 IB sinkp0_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0e sinkp0_4 IB sinkp0_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0f sinkp0_5 IB sinkp0_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0g sinkp0_6 IB sinkp0_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp0h sinkp0_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0a OUTN IB sinkn0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0b sinkn0_1 IB sinkn0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0c sinkn0_2 IB sinkn0_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0d sinkn0_3 IB sinkn0_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0e sinkn0_4 IB sinkn0_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0f sinkn0_5 IB sinkn0_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0g sinkn0_6 IB sinkn0_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn0h sinkn0_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1a OUTP IB sinkp1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1b sinkp1_1 IB sinkp1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1c sinkp1_2 IB sinkp1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1d sinkp1_3 IB sinkp1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1e sinkp1_4 IB sinkp1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1f sinkp1_5 IB sinkp1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1g sinkp1_6 IB sinkp1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp1h sinkp1_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1a OUTN IB sinkn1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1b sinkn1_1 IB sinkn1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1c sinkn1_2 IB sinkn1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1d sinkn1_3 IB sinkn1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1e sinkn1_4 IB sinkn1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1f sinkn1_5 IB sinkn1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1g sinkn1_6 IB sinkn1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn1h sinkn1_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2a OUTP IB sinkp2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2b sinkp2_1 IB sinkp2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2c sinkp2_2 IB sinkp2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2d sinkp2_3 IB sinkp2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2e sinkp2_4 IB sinkp2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2f sinkp2_5 IB sinkp2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2g sinkp2_6 IB sinkp2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp2h sinkp2_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2a OUTN IB sinkn2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2b sinkn2_1 IB sinkn2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2c sinkn2_2 IB sinkn2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2d sinkn2_3 IB sinkn2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2e sinkn2_4 IB sinkn2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2f sinkn2_5 IB sinkn2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2g sinkn2_6 IB sinkn2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn2h sinkn2_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3a OUTP IB sinkp3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3b sinkp3_1 IB sinkp3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3c sinkp3_2 IB sinkp3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3d sinkp3_3 IB sinkp3_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3e sinkp3_4 IB sinkp3_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3f sinkp3_5 IB sinkp3_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3g sinkp3_6 IB sinkp3_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkp3h sinkp3_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3a OUTN IB sinkn3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3b sinkn3_1 IB sinkn3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3c sinkn3_2 IB sinkn3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3d sinkn3_3 IB sinkn3_4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3e sinkn3_4 IB sinkn3_5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3f sinkn3_5 IB sinkn3_6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3g sinkn3_6 IB sinkn3_7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
+xsinkn3h sinkn3_7 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.28 l=20 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ four units, 0.1 uA, the mirror output and 1.5 times as much again
 .ends

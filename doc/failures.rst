@@ -36,3 +36,43 @@ Measurement window one step short
 ---------------------------------
 The THD deck saved from exactly 1 ms for a 2 ms window, and the first saved point fell just after it, so
 the measurement refused a record shorter than its window. The decks now start saving a little earlier.
+
+Device density taken from a deck without the kit's settings
+-----------------------------------------------------------
+The first sizing of every gm/Id = 10 device assumed 36 to 40 uA per square for nfet_01v8_lvt. That
+figure came from a deck run without the kit's ``ngbehavior=hsa`` setting, which changes how width is
+read. Under the kit's settings the device carries about 3.6 uA per square at gm/Id = 10. The beta
+multiplier sized from the wrong figure (W = 0.42 um, L = 76 um) solved with its non-diode PMOS in triode at
+about 2.5 times the intended current. The core was resized from a measured gm/Id sweep (W = 0.75 um,
+L = 19 um), and every receiver was sized from the same sweep.
+
+Beta multiplier current against supply
+--------------------------------------
+The plain beta multiplier moved I_ref by 3.6 to 4.3 % over 1.62 to 1.98 V, because the drain voltages of
+the K device and of the non-diode PMOS follow VDD and the loop amplifies that mismatch. Self-biased wide
+cascodes, each with a diode copy in the other branch so both devices of a pair see the same drain
+voltage, brought it to 0.2 to 0.25 %.
+
+Start-up kick through a source follower
+---------------------------------------
+A kick device from the PMOS gate node to the NMOS gate node barely conducted at the slow corner (its gate
+reached only 1.07 V against 0.53 V on its source) and settling took 62 us. The kick now pulls the PMOS
+gate node to VSS through a regular-Vt device of L = 2 um, which leaks only picoamperes once off.
+
+Output gates inside the core loop
+---------------------------------
+With about 30 pF of output-mirror gates on the core's own PMOS gate node, the kick overshot to five times
+I_ref and recovered in 118 us. The output gates now hang on a diode of their own, fed by four copies of
+the core current and kicked separately.
+
+Trapezoidal integration in the start-up bench
+---------------------------------------------
+The current of the 0 V probe read 0.45 to 0.53 uA after every node had settled at 0.3675 uA, an artefact
+of trapezoidal integration. The start-up bench uses Gear integration.
+
+Output mirror mismatch
+----------------------
+Output units of W = 1 um, L = 20 um gave 0.6 % sigma between outputs, which adds straight to the
+section-to-section trim error. Stacks of four W = 4 um, L = 20 um devices per unit brought it to 0.13 to
+0.25 %. The short units used for IBOPA carry about 13 % more than the stacked units at the same W/L, so
+that output is nine short units and its ratio to the others still moves from 4.9 to 5.3 over the corners.
