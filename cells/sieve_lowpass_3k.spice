@@ -5,22 +5,22 @@ xgm2 OUTN OUTP OUTP OUTN cmc IB2 VDD VSS sieve_ota_3k
 xcmfb OUTP OUTN VREF cmc IBC VDD VSS sieve_cmfb
 
 * integrating capacitors
-xcoutp0 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp3 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp4 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp5 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp6 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutp7 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn3 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn4 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn5 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn6 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
-xcoutn7 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 18.2 pF node with the 0.5 pF load
+xcoutp0 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp3 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp4 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp5 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp6 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutp7 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn3 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn4 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn5 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn6 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
+xcoutn7 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35 $ eight per output, 19.7 pF node with the 0.5 pF load
 
 * wire-load estimates, to go once drawn
 cwirep OUTP VSS 50f
