@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: main check test signoff deps clean
+.PHONY: main check test signoff plots deps clean
 
 main: deps
 	signoff sim signoff/fieldsieve.toml chain --corner tt
@@ -15,6 +15,13 @@ test: deps
 
 signoff: deps
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+plots: deps
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/fieldsieve.toml ac --corner $$corner --out build/plots/$$corner > /dev/null || exit 1; \
+	done
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plot_response.py doc/response.png build/plots
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }

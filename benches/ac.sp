@@ -25,6 +25,14 @@ echo "gain_dbohm = $&gain3"
 echo "gain_dbohm = $&gain20"
 echo "gain_dbohm = $&gain100"
 
+ac dec 20 1 10meg
+let h3 = v(out3p) - v(out3n)
+let h20 = v(out20p) - v(out20n)
+let h100 = v(out100p) - v(out100n)
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat h3 h20 h100
+
 * node capacitance well above each corner, where the load OTA's conductance is small beside it
 alter isensor ac = 0
 alter iprobe3p ac = 1

@@ -12,3 +12,6 @@
 .include ../cells/sieve_lowpass_100k.spice
 .include ../cells/field_sieve.spice
 .include fixture.spice
+
+* KLU cuts the factor time of every step
+.option klu

@@ -87,7 +87,7 @@ class Macro:
             self.session.command(f"alter vtrim{bit} dc = {level!r}")
         self.code = code
 
-    def sweep(self, start_hz=1.0, stop_hz=1e6, points_per_decade=40):
+    def sweep(self, start_hz=10.0, stop_hz=1e6, points_per_decade=20):
         self.session.run(f"ac dec {points_per_decade} {start_hz} {stop_hz}")
         return self.session.vector("frequency").real
 

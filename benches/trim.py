@@ -63,7 +63,9 @@ def main(mode):
     if mode not in ("trim", "hold"):
         raise MeasurementError("mode must be trim or hold")
     probe = probe_device()
-    macro = Macro(f"field-sieve {mode} search", ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1"])
+    # KLU cuts the factor time of every operating point; the noise bench keeps the default solver
+    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1", ".option klu"]
+    macro = Macro(f"field-sieve {mode} search", lines)
 
     macro.condition(TRIM_TEMP, TRIM_VDD, MID_CODE)
     for channel, corner in macro.corners().items():

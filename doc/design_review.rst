@@ -16,4 +16,58 @@ finding with the row, bench or test that covers it, and states what has run so f
      - Severity
      - Fix
      - Covered by, and what it showed
-FINDINGS
+   * - 1
+     - TIA with Cf 0.3 pF, an opamp of 16 MHz GBW and a second pole at 2 MHz, 10.5 pF at IIN: loop phase margin 33 degrees at typical and 30 at fast, 1.5 to 3 dB of peaking.
+     - critical
+     - Opamp GBW about 30 MHz at typical, second pole at or above 15 MHz, right-half-plane zero nulled, Cf kept at 0.3 pF.
+     - Row tia_stability (tia_loop bench) at tt, slow and fast. Run on the schematic: RESULT_PM.
+   * - 2
+     - The same peaking lifts the 100 kHz channel's -3 dB point, read from the input current, by +5.3 % (tt), +7.4 % (slow) and +3.4 % (fast), so the trim row fails before quantisation or mismatch.
+     - critical
+     - The fix of finding 1 leaves +0.5 to +0.8 %, absorbed by a 100 kHz capacitor about 0.7 % larger.
+     - Row trim, 100 kHz channel, at tt, slow and fast. Run on the schematic: RESULT_TRIM100.
+   * - 3
+     - The 0.5 pF ADC load sits on top of 20, 8 and 8 pF, so after the code centres the 20 kHz channel the 3 kHz channel lands 3.7 % high, up to 5 % with quantisation.
+     - major
+     - Each MIM is the target total less the load and the node's parasitics. The skew of the fixed part over MIM corners is budgeted.
+     - Row trim, 3 kHz channel, and the ac bench's node_pf figures. Run on the schematic: RESULT_NODE.
+   * - 4
+     - Blocks characterised in separate decks and replayed on the whole macro draw mismatch in another order, so a sample's common Gm shift is never trimmed and about one sample in ten fails the trim row.
+     - critical
+     - Characterise, search and replay in one ngspice process per corner and sample, keeping the draw across alterparam and reset, and print one device's threshold in each step.
+     - Row trim with 8 samples at tt, slow and fast, and the probe_vth_v figure printed at every step. RESULT_DRAW
+   * - 5
+     - A trim range of 0.76 to 1.36 of nominal leaves the fast corner 3.3 % high at code 0 and the slow corner short of its code.
+     - major
+     - Range 0.74 to 1.40 of nominal in 31 steps. The drawn string's fixed part is 35 of 66 units, 0.7455 of nominal.
+     - Row trim at slow and fast, with the code printed as trim_code. RESULT_RANGE
+   * - 6
+     - A binary search that keeps the highest code below target errs by up to a whole step, 2.5 % at code 31 at slow, plus -0.25 % from the 1 kHz reference tone's own loss.
+     - major
+     - A final step keeps the nearer of the found code and the next one. The corner is read from the two tones with the reference tone's loss included.
+     - The search in the trim and hold benches, with pytest cases for the pick in both orders and for the two-tone corner. The tester row waits for the SystemVerilog tester and stands in signoff/pending.
+   * - 7
+     - The model's error adds to the trim error but has no line in the budget. A forward-Euler update at 4 MHz moves the 100 kHz pole by 9 %.
+     - major
+     - Exact exponential update, node capacitance fitted from the loaded section's AC, model error budget 0.2 %.
+     - Row model, which waits for the model and stands in signoff/pending. Not run.
+   * - 8
+     - With I*R = 75 mV the slow corner at 0 C leaves the input pairs 113 to 123 mV of overdrive and the 3 kHz section 2.2 to 2.8 % of THD.
+     - major
+     - I*R = 100 mV, nominal overdrive 200 mV, at least 150 mV at slow. THD budget 2 %.
+     - Row thd at tt, slow and fast. Run on the schematic: RESULT_THD.
+   * - 9
+     - Current division with minimum-width fingers gives a section-to-section sigma of about 0.9 %, so the trim budget reaches 4.7 %.
+     - major
+     - Division fingers at least four times minimum area, or division in a large output mirror. The sections divide in a PMOS output mirror, because fingers of four times minimum area at gm/Id = 10 would put about 4 pF of gate on each 3 kHz output.
+     - Row trim with 8 samples. RESULT_MISMATCH
+   * - 10
+     - Start-up measured against a fixed design value fails at slow and fast, a time measured from the ramp's start reads 900 us on the 1 ms ramp, and a dead bias passes as well as a good one.
+     - major
+     - Each ramp in its own run. settle_us runs from VDD at 95 % to I_ref within 5 % of its own settled value, and no value is printed when I_ref settles below a quarter of typical.
+     - Row startup with both ramps at tt, slow and fast. Run on the schematic: RESULT_STARTUP.
+   * - 11
+     - Each ngspice process pays the kit's library load, and the plan left out faults rerunning rows, the drawn blocks' checks and Verilator builds: about 64 core-minutes, 35 minutes on 2 cores.
+     - major
+     - One ngspice process per trim, hold or model run, Gm fitted against code from a few codes, faults aimed at short benches. About 45 core-minutes.
+     - CI wall time, recorded in the README. RESULT_CPU
