@@ -1,7 +1,7 @@
 import sys
 
 from macro_deck import CHANNELS, Macro, MeasurementError, environment, subcircuit_lines
-from corner import error_percent, first_order_corner, nearer_code
+from corner import error_percent, first_order_corner, search_code
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -10,8 +10,6 @@ SEARCH_CHANNEL = "20k"
 REFERENCE_HZ = 1e3
 TEST_HZ = 20e3
 HOLD_CONDITIONS = ((0.0, 1.62), (85.0, 1.62), (0.0, 1.98), (85.0, 1.98))
-
-# the bias core diode, printed at every step to show the mismatch draw is kept
 
 
 def probe_device():
@@ -33,30 +31,19 @@ def two_tone_corner(macro):
     return first_order_corner(magnitude[-1] / magnitude[0], TEST_HZ, REFERENCE_HZ)
 
 
-def measure(macro, code, step, corners, probe):
-    macro.set_code(code)
-    corners[code] = two_tone_corner(macro)
-    print(f"search step {step}: code {code}, 20 kHz channel corner {corners[code]:.1f} Hz")
-    print(f"probe_vth_v = {macro.probe(probe):.6f}")
+def step_reader(macro, probe):
+    """Measures one code of the search and prints it with the probe device's threshold."""
+    steps = []
 
+    def corner_at(code):
+        macro.set_code(code)
+        corner = two_tone_corner(macro)
+        steps.append(code)
+        print(f"search step {len(steps)}: code {code}, 20 kHz channel corner {corner:.1f} Hz")
+        print(f"probe_vth_v = {macro.probe(probe):.6f}")
+        return corner
 
-def search(macro, probe):
-    """Five binary steps for the highest code at or below 20 kHz, then the nearer of it and the next code."""
-    corners = {}
-    code = 0
-    for step, bit in enumerate((16, 8, 4, 2, 1), start=1):
-        measure(macro, code | bit, step, corners, probe)
-        if corners[code | bit] <= TEST_HZ:
-            code |= bit
-
-    candidates = []
-    for candidate in (code, code + 1):
-        if candidate > 31:
-            continue
-        if candidate not in corners:
-            measure(macro, candidate, 6, corners, probe)
-        candidates.append((candidate, corners[candidate]))
-    return nearer_code(candidates, TEST_HZ)[0]
+    return corner_at
 
 
 def main(mode):
@@ -72,7 +59,7 @@ def main(mode):
         print(f"mid_code_fc_hz_{channel} = {corner:.1f}")
     print(f"probe_vth_v = {macro.probe(probe):.6f}")
 
-    code = search(macro, probe)
+    code = search_code(step_reader(macro, probe), TEST_HZ)
     macro.set_code(code)
     trimmed = macro.corners()
     print(f"trim_code = {code}")

@@ -88,6 +88,26 @@ def nearer_code(candidates, target_hz):
     return min(candidates, key=lambda pair: (abs(pair[1] - target_hz), pair[0]))
 
 
+def search_code(corner_at, target_hz, bits=5):
+    """Binary search for the highest code whose corner is at or below the target, then the nearer neighbour.
+
+    corner_at(code) measures one code; a higher code must give a higher corner.
+    """
+    corners = {}
+
+    def measured(code):
+        if code not in corners:
+            corners[code] = corner_at(code)
+        return corners[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        if measured(code | 1 << bit) <= target_hz:
+            code |= 1 << bit
+    candidates = [(candidate, measured(candidate)) for candidate in (code, code + 1) if candidate < 1 << bits]
+    return nearer_code(candidates, target_hz)[0]
+
+
 def error_percent(measured, target):
     if not (math.isfinite(measured) and math.isfinite(target) and target != 0):
         raise MeasurementError("error needs finite values and a non-zero target")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from corner import MeasurementError, corner_frequency, error_percent, first_order_corner, nearer_code
+from corner import MeasurementError, corner_frequency, error_percent, first_order_corner, nearer_code, search_code
 
 
 def first_order(frequency, corner_hz, gain=1.0):
@@ -113,3 +113,29 @@ def test_nearer_code_refuses_bad_corner():
 def test_error_percent_sign():
     assert error_percent(20.8e3, 20e3) == pytest.approx(4.0)
     assert error_percent(19.2e3, 20e3) == pytest.approx(-4.0)
+
+
+def linear_corners(offset_code):
+    return lambda code: 20e3 * (1.0 + 0.03 * (code - offset_code))
+
+
+@pytest.mark.parametrize("offset_code, expected", [(19.0, 19), (19.4, 19), (19.6, 20), (0.0, 0), (31.0, 31), (-3.0, 0), (35.0, 31)])
+def test_search_finds_nearest_code(offset_code, expected):
+    assert search_code(linear_corners(offset_code), 20e3) == expected
+
+
+def test_search_takes_five_steps_and_one_neighbour():
+    asked = []
+
+    def corner_at(code):
+        asked.append(code)
+        return linear_corners(12.7)(code)
+
+    assert search_code(corner_at, 20e3) == 13
+    assert asked[:5] == [16, 8, 12, 14, 13]
+    assert len(asked) == 5
+
+
+def test_search_refuses_a_failed_measurement():
+    with pytest.raises(MeasurementError):
+        search_code(lambda code: math.nan, 20e3)

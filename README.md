@@ -31,6 +31,26 @@ RESULTS_TABLE
 | TRIM4 to TRIM0 | digital in | static trim code, CMOS levels on VDD; a higher code gives higher corners |
 | OUT3P/N, OUT20P/N, OUT100P/N | analog out | differential outputs, common mode at VREF, each loaded by 0.5 pF |
 
+## Operation
+
+The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf a string of res_xhigh_po and res_high_po segments (1.017 MΩ at typical) and 0.3 pF of MIM capacitance across it. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
+
+Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. The 3 kHz and 20 kHz OTAs divide their output current in a PMOS output mirror (8:1 and 2:1), so that their input pairs stay long-channel at the same current density as the bias core.
+
+The bias is an NMOS beta multiplier with K = 4 whose resistor is a string of 66 identical units, each a res_xhigh_po in series with a res_high_po. The mix gives the string a temperature coefficient of about -0.45e-3/K, against -2.47e-3/K for res_xhigh_po alone. Its current goes out as mirrored currents to every block (2 µA to the opamp, 0.4 µA to each OTA and CMFB at the nominal string), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current, and leaves under 0.01 % of I_ref flowing once the core runs.
+
+### Trim
+
+The string has a fixed part of 35 units and five switched segments of 16, 8, 4, 2 and 1 units. TRIMk high bypasses its segment through an nfet_01v8 switch, so code 31 gives 0.7455 and code 0 gives 1.406 of the nominal string in 31 equal steps. A higher code gives a lower string resistance, more current and higher corners.
+
+The code is found at 27 °C and 1.8 V by this procedure:
+
+1. Start from code 0.
+2. For each bit from TRIM4 down to TRIM0, set it and compare the 20 kHz channel's response to a 20 kHz tone with its response to a 1 kHz tone. Keep the bit if the corner read from the two tones, for one real pole and with the 1 kHz tone's own loss included, is at or below 20 kHz.
+3. Compare the code found with the next code up and keep the one whose corner lies nearer 20 kHz.
+
+The trim and hold benches run this search on the transistors, in one ngspice process for each corner and mismatch sample, so that the code is judged on the very draw on which it was found. Until the SystemVerilog tester task exists, the search runs in `benches/trim.py`.
+
 ## Use
 
 The tools are those of the `chip` machine image: ngspice 45 with its shared library, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
