@@ -5,6 +5,9 @@ xdut iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p ou
 rsensor iin vref 10meg
 csensor iin vref 10p
 
+* the TIA's virtual ground as a starting guess, because a cold start can settle on a false point
+.nodeset v(iin)=0.9 v(xdut.vtia)=0.9
+
 * reference through its source impedance
 vreference vref_source 0 0.9
 rreference vref_source vref 1k

@@ -4,7 +4,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from corner import MeasurementError, corner_frequency  # noqa: E402
+from corner import MeasurementError, check_passband, corner_frequency  # noqa: E402
 from spice import Session  # noqa: E402
 
 PARENT_CELLS = ("sieve_tia", "sieve_lowpass_3k", "sieve_lowpass_20k", "sieve_lowpass_100k", "field_sieve")
@@ -97,7 +97,12 @@ class Macro:
 
     def corners(self):
         frequency = self.sweep()
-        return {channel: corner_frequency(frequency, self.response(channel)) for channel in CHANNELS}
+        found = {}
+        for channel in CHANNELS:
+            response = self.response(channel)
+            check_passband(channel, abs(response[0]))
+            found[channel] = corner_frequency(frequency, response)
+        return found
 
     def probe(self, expression):
         self.session.command(f"let probe_value = {expression}")

@@ -1,6 +1,6 @@
 import sys
 
-from macro_deck import CHANNELS, Macro, MeasurementError, environment, subcircuit_lines
+from macro_deck import CHANNELS, Macro, MeasurementError, check_passband, environment, subcircuit_lines
 from corner import error_percent, first_order_corner, search_code
 
 TRIM_TEMP = 27.0
@@ -28,6 +28,7 @@ def two_tone_corner(macro):
     if abs(frequency[0] - REFERENCE_HZ) > 1e-6 or abs(frequency[-1] - TEST_HZ) > 1e-6:
         raise MeasurementError("the two-tone sweep missed its tones")
     magnitude = abs(macro.response(SEARCH_CHANNEL))
+    check_passband(SEARCH_CHANNEL, magnitude[0])
     return first_order_corner(magnitude[-1] / magnitude[0], TEST_HZ, REFERENCE_HZ)
 
 

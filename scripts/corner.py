@@ -63,6 +63,19 @@ def corner_frequency(frequency, magnitude, passband_hz=None):
     return float(math.sqrt(squared[0] + fraction * (squared[1] - squared[0])))
 
 
+# far outside the gain row, so only a false operating point lands out here
+PLAUSIBLE_DBOHM = (110.0, 130.0)
+
+
+def check_passband(channel, magnitude):
+    """Refuses a passband transimpedance that no working channel can have."""
+    if not (math.isfinite(magnitude) and magnitude > 0):
+        raise MeasurementError(f"{channel} channel has no passband")
+    level = 20.0 * math.log10(magnitude)
+    if not PLAUSIBLE_DBOHM[0] <= level <= PLAUSIBLE_DBOHM[1]:
+        raise MeasurementError(f"{channel} channel passes {level:.1f} dBOhm, so its operating point is false")
+
+
 def first_order_corner(ratio, test_hz, reference_hz):
     """Corner of a first-order low-pass from |H(test)| / |H(reference)|.
 
@@ -91,13 +104,20 @@ def nearer_code(candidates, target_hz):
 def search_code(corner_at, target_hz, bits=5):
     """Binary search for the highest code whose corner is at or below the target, then the nearer neighbour.
 
-    corner_at(code) measures one code; a higher code must give a higher corner.
+    corner_at(code) measures one code. A higher code must give a higher corner, and a reading
+    against that order fails the search.
     """
     corners = {}
 
     def measured(code):
         if code not in corners:
             corners[code] = corner_at(code)
+            for other, corner in corners.items():
+                if (other - code) * (corner - corners[code]) < 0:
+                    raise MeasurementError(
+                        f"code {code} reads {corners[code]:.1f} Hz against {corner:.1f} Hz at code {other}, "
+                        "out of the code's order, so one operating point is false"
+                    )
         return corners[code]
 
     code = 0

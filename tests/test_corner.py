@@ -3,7 +3,15 @@ import math
 import numpy as np
 import pytest
 
-from corner import MeasurementError, corner_frequency, error_percent, first_order_corner, nearer_code, search_code
+from corner import (
+    MeasurementError,
+    check_passband,
+    corner_frequency,
+    error_percent,
+    first_order_corner,
+    nearer_code,
+    search_code,
+)
 
 
 def first_order(frequency, corner_hz, gain=1.0):
@@ -139,3 +147,23 @@ def test_search_takes_five_steps_and_one_neighbour():
 def test_search_refuses_a_failed_measurement():
     with pytest.raises(MeasurementError):
         search_code(lambda code: math.nan, 20e3)
+
+
+@pytest.mark.parametrize("false_code", [28, 24, 30])
+def test_search_refuses_a_reading_out_of_order(false_code):
+    def corner_at(code):
+        return 3.4e3 if code == false_code else linear_corners(29.5)(code)
+
+    with pytest.raises(MeasurementError):
+        search_code(corner_at, 20e3)
+
+
+@pytest.mark.parametrize("magnitude", [1.02e6, 0.87e6, 1.15e6])
+def test_passband_of_a_working_channel_passes(magnitude):
+    check_passband("20k", magnitude)
+
+
+@pytest.mark.parametrize("magnitude", [1.8e4, 5e6, 0.0, math.nan])
+def test_passband_of_a_false_operating_point_fails(magnitude):
+    with pytest.raises(MeasurementError):
+        check_passband("20k", magnitude)
