@@ -36,25 +36,27 @@ xcmfb3 o3p o3n vref c3a ib3kc vdd 0 sieve_cmfb
 vinj3 c3b c3a dc 0 ac {v3}
 iinj3 0 c3a dc 0 ac {i3}
 * the parent's capacitors and wire loads, and the adc load
-xc3p0 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p1 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p2 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p3 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p4 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p5 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p6 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3p7 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
+xc3p0 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p1 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p2 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p3 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p4 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p5 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p6 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3p7 o3p 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
 cw3p o3p 0 50f
+xcfix3p 0 o3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.0 l=12.0 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the parent's fixed gate capacitance
 cl3p o3p 0 0.5p
-xc3n0 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n1 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n2 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n3 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n4 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n5 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n6 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
-xc3n7 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
+xc3n0 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n1 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n2 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n3 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n4 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n5 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n6 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
+xc3n7 o3n 0 sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87
 cw3n o3n 0 50f
+xcfix3n 0 o3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.0 l=12.0 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the parent's fixed gate capacitance
 cl3n o3n 0 0.5p
 
 * 20k section, loop broken between the cmfb output (c20a) and the transconductors (c20b)
@@ -66,14 +68,14 @@ xcmfb20 o20p o20n vref c20a ib20kc vdd 0 sieve_cmfb
 vinj20 c20b c20a dc 0 ac {v20}
 iinj20 0 c20a dc 0 ac {i20}
 * the parent's capacitors and wire loads, and the adc load
-xc20p0 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.66 l=33.66
-xc20p1 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.66 l=33.66
-xc20p2 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.66 l=33.66
+xc20p0 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xc20p1 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xc20p2 o20p 0 sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
 cw20p o20p 0 50f
 cl20p o20p 0 0.5p
-xc20n0 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.66 l=33.66
-xc20n1 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.66 l=33.66
-xc20n2 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.66 l=33.66
+xc20n0 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xc20n1 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xc20n2 o20n 0 sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
 cw20n o20n 0 50f
 cl20n o20n 0 0.5p
 
@@ -86,14 +88,14 @@ xcmfb100 o100p o100n vref c100a ib100kc vdd 0 sieve_cmfb
 vinj100 c100b c100a dc 0 ac {v100}
 iinj100 0 c100a dc 0 ac {i100}
 * the parent's capacitors and wire loads, and the adc load
-xc100p0 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=35.85 l=35.85
-xc100p1 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=35.85 l=35.85
-xc100p2 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=35.85 l=35.85
+xc100p0 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89
+xc100p1 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89
+xc100p2 o100p 0 sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89
 cw100p o100p 0 50f
 cl100p o100p 0 0.5p
-xc100n0 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=35.85 l=35.85
-xc100n1 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=35.85 l=35.85
-xc100n2 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=35.85 l=35.85
+xc100n0 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89
+xc100n1 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89
+xc100n2 o100n 0 sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89
 cw100n o100n 0 50f
 cl100n o100n 0 0.5p
 

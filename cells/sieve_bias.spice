@@ -60,155 +60,143 @@ xmpo4c mpo4_2 vpo mpo4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 a
 xmpo4d mpo4_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
 
 * resistor string
-* one unit is xhigh_po in series with high_po, 10.6 kOhm and -0.45e-3/K
+* one unit is xhigh_po in series with high_po, 11.9 kOhm and -0.45e-3/K
 
-* fixed part, 35 units
-xrx1 rtop ru1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh1 ru1 rf_1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx2 rf_1 ru2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh2 ru2 rf_2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx3 rf_2 ru3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh3 ru3 rf_3 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx4 rf_3 ru4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh4 ru4 rf_4 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx5 rf_4 ru5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh5 ru5 rf_5 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx6 rf_5 ru6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh6 ru6 rf_6 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx7 rf_6 ru7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh7 ru7 rf_7 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx8 rf_7 ru8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh8 ru8 rf_8 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx9 rf_8 ru9 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh9 ru9 rf_9 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx10 rf_9 ru10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh10 ru10 rf_10 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx11 rf_10 ru11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh11 ru11 rf_11 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx12 rf_11 ru12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh12 ru12 rf_12 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx13 rf_12 ru13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh13 ru13 rf_13 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx14 rf_13 ru14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh14 ru14 rf_14 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx15 rf_14 ru15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh15 ru15 rf_15 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx16 rf_15 ru16 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh16 ru16 rf_16 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx17 rf_16 ru17 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh17 ru17 rf_17 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx18 rf_17 ru18 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh18 ru18 rf_18 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx19 rf_18 ru19 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh19 ru19 rf_19 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx20 rf_19 ru20 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh20 ru20 rf_20 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx21 rf_20 ru21 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh21 ru21 rf_21 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx22 rf_21 ru22 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh22 ru22 rf_22 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx23 rf_22 ru23 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh23 ru23 rf_23 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx24 rf_23 ru24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh24 ru24 rf_24 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx25 rf_24 ru25 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh25 ru25 rf_25 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx26 rf_25 ru26 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh26 ru26 rf_26 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx27 rf_26 ru27 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh27 ru27 rf_27 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx28 rf_27 ru28 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh28 ru28 rf_28 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx29 rf_28 ru29 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh29 ru29 rf_29 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx30 rf_29 ru30 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh30 ru30 rf_30 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx31 rf_30 ru31 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh31 ru31 rf_31 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx32 rf_31 ru32 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh32 ru32 rf_32 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx33 rf_32 ru33 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh33 ru33 rf_33 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx34 rf_33 ru34 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh34 ru34 rf_34 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx35 rf_34 ru35 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh35 ru35 s16 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
+* fixed part, 29 units
+xrx1 rtop ru1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh1 ru1 rf_1 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx2 rf_1 ru2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh2 ru2 rf_2 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx3 rf_2 ru3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh3 ru3 rf_3 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx4 rf_3 ru4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh4 ru4 rf_4 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx5 rf_4 ru5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh5 ru5 rf_5 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx6 rf_5 ru6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh6 ru6 rf_6 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx7 rf_6 ru7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh7 ru7 rf_7 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx8 rf_7 ru8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh8 ru8 rf_8 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx9 rf_8 ru9 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh9 ru9 rf_9 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx10 rf_9 ru10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh10 ru10 rf_10 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx11 rf_10 ru11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh11 ru11 rf_11 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx12 rf_11 ru12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh12 ru12 rf_12 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx13 rf_12 ru13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh13 ru13 rf_13 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx14 rf_13 ru14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh14 ru14 rf_14 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx15 rf_14 ru15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh15 ru15 rf_15 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx16 rf_15 ru16 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh16 ru16 rf_16 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx17 rf_16 ru17 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh17 ru17 rf_17 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx18 rf_17 ru18 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh18 ru18 rf_18 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx19 rf_18 ru19 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh19 ru19 rf_19 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx20 rf_19 ru20 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh20 ru20 rf_20 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx21 rf_20 ru21 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh21 ru21 rf_21 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx22 rf_21 ru22 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh22 ru22 rf_22 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx23 rf_22 ru23 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh23 ru23 rf_23 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx24 rf_23 ru24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh24 ru24 rf_24 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx25 rf_24 ru25 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh25 ru25 rf_25 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx26 rf_25 ru26 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh26 ru26 rf_26 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx27 rf_26 ru27 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh27 ru27 rf_27 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx28 rf_27 ru28 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh28 ru28 rf_28 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx29 rf_28 ru29 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh29 ru29 s16 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
 
 * 16 lsb, bypassed by TRIM4
-xrx36 s16 ru36 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh36 ru36 r16_1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx37 r16_1 ru37 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh37 ru37 r16_2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx38 r16_2 ru38 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh38 ru38 r16_3 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx39 r16_3 ru39 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh39 ru39 r16_4 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx40 r16_4 ru40 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh40 ru40 r16_5 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx41 r16_5 ru41 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh41 ru41 r16_6 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx42 r16_6 ru42 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh42 ru42 r16_7 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx43 r16_7 ru43 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh43 ru43 r16_8 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx44 r16_8 ru44 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh44 ru44 r16_9 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx45 r16_9 ru45 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh45 ru45 r16_10 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx46 r16_10 ru46 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh46 ru46 r16_11 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx47 r16_11 ru47 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh47 ru47 r16_12 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx48 r16_12 ru48 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh48 ru48 r16_13 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx49 r16_13 ru49 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh49 ru49 r16_14 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx50 r16_14 ru50 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh50 ru50 r16_15 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx51 r16_15 ru51 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh51 ru51 s8 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
+xrx30 s16 ru30 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh30 ru30 r16_1 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx31 r16_1 ru31 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh31 ru31 r16_2 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx32 r16_2 ru32 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh32 ru32 r16_3 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx33 r16_3 ru33 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh33 ru33 r16_4 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx34 r16_4 ru34 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh34 ru34 r16_5 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx35 r16_5 ru35 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh35 ru35 r16_6 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx36 r16_6 ru36 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh36 ru36 r16_7 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx37 r16_7 ru37 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh37 ru37 r16_8 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx38 r16_8 ru38 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh38 ru38 r16_9 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx39 r16_9 ru39 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh39 ru39 r16_10 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx40 r16_10 ru40 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh40 ru40 r16_11 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx41 r16_11 ru41 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh41 ru41 r16_12 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx42 r16_12 ru42 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh42 ru42 r16_13 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx43 r16_13 ru43 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh43 ru43 r16_14 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx44 r16_14 ru44 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh44 ru44 r16_15 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx45 r16_15 ru45 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh45 ru45 s8 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
 xmtrim4 s16 TRIM4 s8 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 3.1 % of one unit, ss 1.62 V 85 C
 
 * 8 lsb, bypassed by TRIM3
-xrx52 s8 ru52 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh52 ru52 r8_1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx53 r8_1 ru53 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh53 ru53 r8_2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx54 r8_2 ru54 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh54 ru54 r8_3 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx55 r8_3 ru55 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh55 ru55 r8_4 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx56 r8_4 ru56 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh56 ru56 r8_5 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx57 r8_5 ru57 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh57 ru57 r8_6 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx58 r8_6 ru58 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh58 ru58 r8_7 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx59 r8_7 ru59 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh59 ru59 s4 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
+xrx46 s8 ru46 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh46 ru46 r8_1 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx47 r8_1 ru47 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh47 ru47 r8_2 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx48 r8_2 ru48 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh48 ru48 r8_3 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx49 r8_3 ru49 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh49 ru49 r8_4 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx50 r8_4 ru50 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh50 ru50 r8_5 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx51 r8_5 ru51 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh51 ru51 r8_6 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx52 r8_6 ru52 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh52 ru52 r8_7 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx53 r8_7 ru53 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh53 ru53 s4 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
 xmtrim3 s8 TRIM3 s4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 3.1 % of one unit, ss 1.62 V 85 C
 
 * 4 lsb, bypassed by TRIM2
-xrx60 s4 ru60 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh60 ru60 r4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx61 r4_1 ru61 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh61 ru61 r4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx62 r4_2 ru62 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh62 ru62 r4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx63 r4_3 ru63 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh63 ru63 s2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
+xrx54 s4 ru54 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh54 ru54 r4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx55 r4_1 ru55 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh55 ru55 r4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx56 r4_2 ru56 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh56 ru56 r4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx57 r4_3 ru57 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh57 ru57 s2 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
 xmtrim2 s4 TRIM2 s2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 3.1 % of one unit, ss 1.62 V 85 C
 
 * 2 lsb, bypassed by TRIM1
-xrx64 s2 ru64 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh64 ru64 r2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
-xrx65 r2_1 ru65 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh65 ru65 s1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
+xrx58 s2 ru58 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh58 ru58 r2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
+xrx59 r2_1 ru59 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh59 ru59 s1 VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
 xmtrim1 s2 TRIM1 s1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 3.1 % of one unit, ss 1.62 V 85 C
 
 * 1 lsb, bypassed by TRIM0
-xrx66 s1 ru66 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.15 $ unit, xhigh_po part, about 32 % of it
-xrh66 ru66 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13.75 $ unit, high_po part
+xrx60 s1 ru60 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.29 $ unit, xhigh_po part, about 32 % of it
+xrh60 ru60 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=15.44 $ unit, high_po part
 xmtrim0 s1 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 3.1 % of one unit, ss 1.62 V 85 C
 
 * current outputs

@@ -5,12 +5,12 @@ xgm2 OUTN OUTP OUTP OUTN cmc IB2 VDD VSS sieve_ota_20k
 xcmfb OUTP OUTN VREF cmc IBC VDD VSS sieve_cmfb
 
 * integrating capacitors
-xcoutp0 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23 $ three per output, 8.1 pF node with the 0.5 pF load
-xcoutp1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23 $ three per output, 8.1 pF node with the 0.5 pF load
-xcoutp2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23 $ three per output, 8.1 pF node with the 0.5 pF load
-xcoutn0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23 $ three per output, 8.1 pF node with the 0.5 pF load
-xcoutn1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23 $ three per output, 8.1 pF node with the 0.5 pF load
-xcoutn2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=35.23 l=35.23 $ three per output, 8.1 pF node with the 0.5 pF load
+xcoutp0 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
+xcoutp1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
+xcoutp2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
+xcoutn0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
+xcoutn1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
+xcoutn2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
 
 * wire-load estimates, to go once drawn
 cwirep OUTP VSS 50f

@@ -39,7 +39,7 @@ finding with the row, bench or test that covers it, and states what has run so f
    * - 5
      - A trim range of 0.76 to 1.36 of nominal leaves the fast corner 3.3 % high at code 0 and the slow corner short of its code.
      - major
-     - Range 0.74 to 1.40 of nominal in 31 steps. The drawn string's fixed part is 35 of 66 units, 0.7455 of nominal.
+     - Range 0.74 to 1.40 of nominal in 31 steps, later widened to 0.69 to 1.43 by finding 13.
      - Row trim at slow and fast, with the code printed as trim_code. RESULT_RANGE
    * - 6
      - A binary search that keeps the highest code below target errs by up to a whole step, 2.5 % at code 31 at slow, plus -0.25 % from the 1 kHz reference tone's own loss.
@@ -71,3 +71,38 @@ finding with the row, bench or test that covers it, and states what has run so f
      - major
      - One ngspice process per trim, hold or model run, Gm fitted against code from a few codes, faults aimed at short benches. About 45 core-minutes.
      - CI wall time, recorded in the README. RESULT_CPU
+
+Review of the built departures
+------------------------------
+
+The first cuts departed from the plan in four places: division in a PMOS output mirror in place of input
+fingers, a cascoded beta multiplier with its own output reference and start-up, an opamp compensated for
+the TIA's noise gain only, and the measured trim range. One reader who had no part in the design worked
+cases through the schematics and reported the faults below. Each later row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 12
+     - Trim at slow, 27 C, 1.8 V, two mismatch samples: both land on code 31 with the 100 kHz channel at -6.45 % and -6.12 %, while the 20 kHz channel reads -0.70 % and +0.03 %. Without mismatch the 100 kHz section alone swings from -2.9 % (slow) to +1.2 % (fast) against the 20 kHz one, beside a 0.5 % skew budget, and it moves twice as far as the others under mismatch.
+     - critical
+     - The 100 kHz OTA is built from the same output structure, unit devices and drain voltages as the divided OTAs, with a 1:1 mirror, and its capacitor is centred again.
+     - FINDING12
+   * - 13
+     - gm*R falls as the code rises (0.888, 0.856 and 0.820 at codes 0, 16 and 31 at slow), so the gm span from code 0 to 31 is 1.736 against the string's 1.880. Slow lands on code 29 to 30 without mismatch and on 31 in both samples run, so a sample with a further 3 % of common shift has no code left.
+     - major
+     - The string's span is widened to about 0.70 to 1.45 of nominal (fixed part 29 units, unit 12 % longer), which keeps about three codes in hand at slow and at fast.
+     - FINDING13
+   * - 14
+     - Hold at slow, 0 C, 1.98 V, code 29 on an earlier section cut: the operating point converges with the TIA output at 3.03 V and the outputs at 0.02 V, the corners read 138, 143 and 78 Hz, and the bench reports a hold failure of -99 % as if it were a measurement. A search step of another sample read code 28 as 3413 Hz between 16944 Hz at code 24 and 19512 Hz at code 30, and the search accepted it.
+     - major
+     - The deck gives the TIA's virtual ground a nodeset of 0.9 V. The trim and hold benches refuse a passband outside 110 to 130 dBOhm and a search reading out of the code's order, both as tested measurement code, so a false operating point fails the run instead of passing as a figure.
+     - pytest cases for an out-of-order reading at three codes and for implausible passbands. FINDING14
+
+The reader also checked and found to close: the TIA's phase margin with sensor capacitance of 10, 3, 1 and 0.3 pF (58.9 to 69.5 degrees at fast, 63.7 to 73.1 at slow), the loop bench's two-injection formula, start-up leakage (at most 0.0059 % of I_ref), power-up of the whole macro at slow, 0 C, 1.98 V, the bias outputs' ratio to I_ref over code, temperature and supply (1.999 to 2.008), the core devices' saturation margin, and the trim switches' on-resistance (about 2 % of one unit).

@@ -76,3 +76,50 @@ Output units of W = 1 um, L = 20 um gave 0.6 % sigma between outputs, which adds
 section-to-section trim error. Stacks of four W = 4 um, L = 20 um devices per unit brought it to 0.13 to
 0.25 %. The short units used for IBOPA carry about 13 % more than the stacked units at the same W/L, so
 that output is nine short units and its ratio to the others still moves from 4.9 to 5.3 over the corners.
+
+Section tails in triode at the slow corner
+------------------------------------------
+Long tail stacks at gm/Id of about 12 need about 0.2 V, but at ss with a high trim code the input pair
+left them 0.13 to 0.16 V. Held at 85 C after trimming, the divided sections lost about 10 % of their
+corner (hold bench at slow). The tails, bias diodes and sinks are now built from 50 nA units at gm/Id of
+about 20, which need far less voltage, and the worst hold figure at slow became -1.2 %.
+
+Output common mode sagging into a latch
+---------------------------------------
+The common-mode sources were smaller than the sinks less the mirror output, so the output common mode
+fell, took the load OTA's tail into triode with it, and with 2.3 times nominal bias the 20 kHz outputs
+latched at 0.28 V. The sources are now sized to that difference, so the CMFB can always lift the outputs.
+
+Sections that did not track each other
+--------------------------------------
+The first input devices came in several widths unlike the bias core device, so the sections' Gm ratios
+drifted 1 to 2 % over the corners, and the undivided 100 kHz OTA moved twice as far as the others under
+mismatch. Every input device is now an exact copy of the bias core device at its current, the 100 kHz
+OTA uses the same divided circuit with a 1:1 mirror, and each mirror's length scales with 1/√fc so the
+mirror pole lifts every section's corner by the same 8.7 %.
+
+3 kHz corner following the MIM corner
+-------------------------------------
+The 0.5 pF load is a smaller share of a 20 pF node than of an 8 pF one, so the 3 kHz channel skewed by
+-0.44 % and +0.77 % at slow and fast. A 1 pF NMOS gate capacitor on each 3 kHz output evens the fixed
+share, which brings the skew to within 0.3 %.
+
+Common-mode loop pole in the 100 kHz section
+--------------------------------------------
+Large stacked common-mode sources put a pole on the CMC node near the loop's crossover, leaving 37
+degrees of phase margin at fast. One W = 6.7 um, L = 8 um device replaces the stack.
+
+False operating point of the whole macro
+----------------------------------------
+At slow, 0 C, 1.98 V and code 29 the operating point converged with the TIA output at 3.03 V and the
+outputs at 0.02 V, and the hold bench reported corners of 78 to 143 Hz as if they were measurements. A
+power-up transient at the same condition settles normally, so the circuit has one working point and the
+solver found a false one. The decks now give the TIA's virtual ground a nodeset of 0.9 V, and the trim and
+hold benches refuse a passband outside 110 to 130 dBOhm and a search reading out of the code's order.
+
+Trim range short at the slow corner
+-----------------------------------
+gm*R falls from 0.89 to 0.82 as the code rises, so the 31 steps of the string gave only 1.74 of gm span
+against 1.88 of resistance. The slow corner landed on code 30 of 31 and a mismatch sample on 31. The
+string's unit was lengthened by 12 % and its fixed part cut from 35 to 29 units, which widens the range
+to 0.69 to 1.43 of the nominal string.

@@ -35,13 +35,13 @@ RESULTS_TABLE
 
 The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf a string of res_xhigh_po and res_high_po segments (1.017 MΩ at typical) and 0.3 pF of MIM capacitance across it. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
 
-Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. The 3 kHz and 20 kHz OTAs divide their output current in a PMOS output mirror (8:1 and 2:1), so that their input pairs stay long-channel at the same current density as the bias core.
+Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. Every OTA divides its output current in a PMOS output mirror (5:1, 2:1 and 1:1 in the 3, 20 and 100 kHz sections), and every input device is a copy of the bias core device at its current, so the three sections track each other over process, temperature and code.
 
-The bias is an NMOS beta multiplier with K = 4 whose resistor is a string of 66 identical units, each a res_xhigh_po in series with a res_high_po. The mix gives the string a temperature coefficient of about -0.45e-3/K, against -2.47e-3/K for res_xhigh_po alone. Its current goes out as mirrored currents to every block (2 µA to the opamp, 0.4 µA to each OTA and CMFB at the nominal string), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current, and leaves under 0.01 % of I_ref flowing once the core runs.
+The bias is an NMOS beta multiplier with K = 4 whose resistor is a string of 60 identical units, each a res_xhigh_po in series with a res_high_po. The mix gives the string a temperature coefficient of about -0.45e-3/K, against -2.47e-3/K for res_xhigh_po alone. Its current goes out as mirrored currents to every block (2 µA to the opamp, 0.4 µA to each OTA and CMFB at the nominal string), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current, and leaves under 0.01 % of I_ref flowing once the core runs.
 
 ### Trim
 
-The string has a fixed part of 35 units and five switched segments of 16, 8, 4, 2 and 1 units. TRIMk high bypasses its segment through an nfet_01v8 switch, so code 31 gives 0.7455 and code 0 gives 1.406 of the nominal string in 31 equal steps. A higher code gives a lower string resistance, more current and higher corners.
+The string has a fixed part of 29 units and five switched segments of 16, 8, 4, 2 and 1 units of 11.9 kΩ. TRIMk high bypasses its segment through an nfet_01v8 switch, so code 31 gives 345 kΩ and code 0 gives 714 kΩ, 0.69 to 1.43 of the 500 kΩ nominal string in 31 equal steps. A higher code gives a lower string resistance, more current and higher corners.
 
 The code is found at 27 °C and 1.8 V by this procedure:
 
