@@ -4,7 +4,8 @@ PYTHON ?= python3
 .PHONY: main check test signoff plots deps clean
 
 main: deps
-	signoff sim signoff/fieldsieve.toml chain --corner tt
+	signoff sim signoff/fieldsieve.toml chain --corner tt --out build/main
+	@grep -E "section|z1k" build/main/spec/chain/tt/post.log
 
 check: test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

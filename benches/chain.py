@@ -12,5 +12,6 @@ table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "chain.dat"))
 for section in ("d3", "d20", "d100"):
     low = abs(tone_phasor(table["time"], table[section], 1e3, periods=1))
     high = abs(tone_phasor(table["time"], table[section], 30e3, periods=30))
+    print(f"{section[1:]} kHz section")
     print(f"z1k_dbohm = {20 * math.log10(low / TONE_AMPLITUDE):.3f}")
     print(f"z30k_dbohm_{section[1:]}k = {20 * math.log10(high / TONE_AMPLITUDE):.3f}")

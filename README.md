@@ -19,7 +19,37 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout), in the run of `make check` on a clean clone on 2026-12-21 that ended in `SIGNOFF OPEN`. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Benches other than trim and hold run at code 16. Each cell gives the worst value, or the range, over the three channels and the mismatch samples where the row has them.
+
+| Row (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 119.97 to 120.02 | 121.06 to 121.11 | 118.59 to 118.64 |
+| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.39 to 119.95 | 120.06 to 121.00 | 118.30 to 118.61 |
+| Corner after trim, 8 samples (trim) | ±4 % | -0.63 to +2.03 | -2.15 to +1.36 | -0.71 to +2.80 |
+| Trim code found, 8 samples (trim) | 0 to 31 | 17 to 20 | 27 to 29 | 1 to 6 |
+| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -0.88 to +0.59 | -1.29 to +0.12 | -0.98 to +0.98 |
+| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.118 | 0.107 | 0.142 |
+| of which the xhigh_po bodies' 4kT/R, added by hand (noise) | | 0.023 | 0.021 | 0.025 |
+| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 0.63 | 1.22 | 0.23 |
+| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.019 | 0.026 | 0.011 |
+| Supply current from a transient (idd) | 150 µA | 59.1 | | |
+| TIA loop phase margin (tia_loop) | 45° | 61.9 | 64.1 | 59.3 |
+| CM loop phase margin, worst section (cmfb_loop) | 45° | 66.1 | 72.4 | 57.9 |
+| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 35.9 | 40.5 | 32.2 |
+| Model against transistors (model) | ±5 % | not built | | |
+| Tester failures (tester) | 0 | not built | | |
+
+The whole `make check` took 309 s of wall time on this machine's 8 cores, 306 s of it in the specification rows. Each trim run is one ngspice process of about 45 CPU seconds, over the 30 budgeted, because every operating point of the whole macro needs gmin stepping.
+
+![IIN to each output at tt, slow and fast, schematic, code 16](doc/response.png)
+
+`doc/response.png` is made by `make plots` from the ac bench.
+
+## Open items
+
+The macro is not signed off. `signoff/pending` lists what is not built yet: the real-number SystemVerilog model and its row, the SystemVerilog tester task and its row, the layouts of `sieve_bias` and `sieve_lowpass_3k`, the four planted faults, the variance measurement and the long records through the model. Every specification row that has a bench is met on the schematic.
+
+Some design budgets are missed while the rows they serve are met. The bias core runs at gm*R of 0.78 to 0.90 rather than 1, because of body effect on the K devices. Without mismatch the 100 kHz channel sits 1.4 % below (slow) and 0.8 % above (fast) the 20 kHz one after trim, against 0.5 % of systematic skew. The section-to-section mismatch has been measured only on 4 to 8 samples, too few to show the 0.45 % sigma budget either way.
 
 ## Pins
 
