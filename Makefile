@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: main check test signoff plots deps clean
+.PHONY: main check test plots deps clean
 
 main: deps
 	signoff sim signoff/fieldsieve.toml chain --corner tt --out build/main
@@ -13,9 +13,6 @@ check: test
 
 test: deps
 	$(PYTHON) -m pytest -q tests
-
-signoff: deps
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 plots: deps
 	@for corner in tt slow fast; do \

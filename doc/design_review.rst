@@ -5,7 +5,9 @@ The architecture was reviewed before any circuit was drawn by readers who had on
 the architecture. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner,
 the trim procedure step by step, the CPU time of the longest run) and reported only faults they could show
 with numbers. The architecture was fixed after the review and no requirement was eased. The table keeps each
-finding with the row, bench or test that covers it, and states what has run so far.
+finding with the row, bench or test that covers it, and states what has run so far. The failing cases of
+findings 1 to 11 are the readers' hand calculations on the architecture, not simulations. Every result in
+the last column comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +80,9 @@ Review of the built departures
 The first cuts departed from the architecture in four places: division in a PMOS output mirror in place of input
 fingers, a cascoded beta multiplier with its own output reference and start-up, an opamp compensated for
 the TIA's noise gain only, and the measured trim range. One reader who had no part in the design worked
-cases through the schematics and reported the faults below. Each later row names the run that covers it.
+cases through the schematics and reported the faults below. The figures in each failing case come from
+that reader's own runs of the project's benches and small decks on the schematic. Each row names the run
+that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ The whole `make check` took 309 s of wall time on this machine's 8 cores, 306 s 
 
 The macro is not signed off. `signoff/pending` lists what is not built yet: the real-number SystemVerilog model and its row, the SystemVerilog tester task and its row, the layouts of `sieve_bias` and `sieve_lowpass_3k`, the four planted faults, the variance measurement and the long records through the model. Every specification row that has a bench is met on the schematic.
 
-Some design budgets are missed while the rows they serve are met. The bias core runs at gm*R of 0.78 to 0.90 rather than 1, because of body effect on the K devices. Without mismatch the 100 kHz channel sits 1.4 % below (slow) and 0.8 % above (fast) the 20 kHz one after trim, against 0.5 % of systematic skew. The section-to-section mismatch has been measured only on 4 to 8 samples, too few to show the 0.45 % sigma budget either way.
+Some design budgets are missed while the rows they serve are met. These figures come from development runs on the schematic, outside the table's run. The bias core runs at gm*R of 0.78 to 0.90 rather than 1 (operating points at codes 0, 16 and 31 over the three corners), because of body effect on the K devices. Without mismatch the 100 kHz channel sits 1.4 % below (slow) and 0.8 % above (fast) the 20 kHz one after trim (trim bench without samples), against 0.5 % of systematic skew. The section-to-section mismatch has been measured only on 4 to 8 samples, too few to show the 0.45 % sigma budget either way.
 
 ## Pins
 
@@ -63,11 +63,11 @@ Some design budgets are missed while the rows they serve are met. The bias core 
 
 ## Operation
 
-The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf a string of res_xhigh_po and res_high_po segments (1.017 MΩ at typical) and 0.3 pF of MIM capacitance across it. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
+The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf a string of res_xhigh_po and res_high_po segments (1.017 MΩ at typical, read by the noise bench on the schematic) and 0.3 pF of MIM capacitance across it. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
 
 Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. Every OTA divides its output current in a PMOS output mirror (5:1, 2:1 and 1:1 in the 3, 20 and 100 kHz sections), and every input device is a copy of the bias core device at its current, so the three sections track each other over process, temperature and code.
 
-The bias is an NMOS beta multiplier with K = 4 whose resistor is a string of 60 identical units, each a res_xhigh_po in series with a res_high_po. The mix gives the string a temperature coefficient of about -0.45e-3/K, against -2.47e-3/K for res_xhigh_po alone. Its current goes out as mirrored currents to every block (2 µA to the opamp, 0.4 µA to each OTA and CMFB at the nominal string), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current, and leaves under 0.01 % of I_ref flowing once the core runs.
+The bias is an NMOS beta multiplier with K = 4 whose resistor is a string of 60 identical units, each a res_xhigh_po in series with a res_high_po. The mix gives the string a temperature coefficient of about -0.45e-3/K (schematic, string alone at 0, 27 and 85 °C with the coefficient restored), against -2.47e-3/K for res_xhigh_po alone. Its current goes out as mirrored currents to every block (2 µA to the opamp, 0.4 µA to each OTA and CMFB at the nominal string), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current, and leaves under 0.01 % of I_ref flowing once the core runs (schematic, operating points at codes 0 to 31 over the three corners).
 
 ### Trim
 
