@@ -1,18 +1,26 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: main check test plots deps clean
+.PHONY: main check test layout plots deps clean
 
 main: deps
 	signoff sim signoff/fieldsieve.toml chain --corner tt --out build/main
 	@grep -E "section|z1k" build/main/spec/chain/tt/post.log
 
-check: test
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/sieve_*.py))
+
+check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
 
 plots: deps
 	@for corner in tt slow fast; do \
@@ -24,7 +32,7 @@ plots: deps
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 clean:
 	rm -rf build

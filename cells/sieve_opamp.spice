@@ -66,7 +66,7 @@ xms25 OUT IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 * compensation
 * sized for the tia noise gain, so the opamp is not stable as a unity-gain follower
 xrz o1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ zero nulling, about 1.5/gm6
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, GBW about 30 MHz
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, GBW about 60 MHz
 
 * wire-load estimate, VOUT to the three sections
 cwire OUT VSS 100f
