@@ -1,11 +1,16 @@
 .subckt sieve_bias TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBOPA IB3K1 IB3K2 IB3KC IB20K1 IB20K2 IB20KC IB100K1 IB100K2 IB100KC VDD VSS
 
 * beta multiplier core
-xmref md vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 0.14 uA, I*R about 75 mV for an overdrive near 150 mV
-xmk1 kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one of four copies of xmref, K = 4
-xmk2 kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmk3 kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmk4 kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmrefa md vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ 0.14 uA, I*R about 75 mV for an overdrive near 150 mV, in halves like every input device
+xmrefb md vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk1a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ eight halves, four times xmref, K = 4
+xmk1b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk2a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk2b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk3a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk3b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk4a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmk4b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 xmpa pd vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low gm/Id, small to keep vp light
 xmpb pb vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -37,10 +42,14 @@ xmkicko vpo kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.
 * output reference
 * the output gates hang on a diode of their own, fed by four copies of the core
 * current, so that their capacitance stays out of the core loop.
-xmo1 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmo2 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmo3 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmo4 od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo1a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo1b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo2a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo2b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo3a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo3b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo4a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo4b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 xmco vpo vn od VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=1 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ four times xmcnd
 xmpo1a vpo vpo mpo1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
 xmpo1b mpo1_1 vpo mpo1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,7 +71,7 @@ xmpo4d mpo4_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1
 * resistor string
 * a unit is xhigh_po in series with high_po, 15 kOhm at about -0.45e-3/K
 
-* fixed part, 21 units
+* fixed part, 22 units
 xrx1 rtop ru1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625 $ xhigh_po share, about a third of the unit
 xrh1 ru1 rf_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45 $ high_po share, sets the coefficient
 xrx2 rf_1 ru2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
@@ -104,83 +113,85 @@ xrh19 ru19 rf_19 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xrx20 rf_19 ru20 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
 xrh20 ru20 rf_20 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xrx21 rf_20 ru21 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh21 ru21 s16 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrh21 ru21 rf_21 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx22 rf_21 ru22 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh22 ru22 s16 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 
 * 16 units, bypassed by TRIM4
-xrx22 s16 ru22 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh22 ru22 r16_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx23 r16_1 ru23 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh23 ru23 r16_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx24 r16_2 ru24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh24 ru24 r16_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx25 r16_3 ru25 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh25 ru25 r16_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx26 r16_4 ru26 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh26 ru26 r16_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx27 r16_5 ru27 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh27 ru27 r16_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx28 r16_6 ru28 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh28 ru28 r16_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx29 r16_7 ru29 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh29 ru29 r16_8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx30 r16_8 ru30 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh30 ru30 r16_9 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx31 r16_9 ru31 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh31 ru31 r16_10 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx32 r16_10 ru32 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh32 ru32 r16_11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx33 r16_11 ru33 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh33 ru33 r16_12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx34 r16_12 ru34 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh34 ru34 r16_13 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx35 r16_13 ru35 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh35 ru35 r16_14 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx36 r16_14 ru36 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh36 ru36 r16_15 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx37 r16_15 ru37 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh37 ru37 s8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx23 s16 ru23 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh23 ru23 r16_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx24 r16_1 ru24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh24 ru24 r16_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx25 r16_2 ru25 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh25 ru25 r16_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx26 r16_3 ru26 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh26 ru26 r16_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx27 r16_4 ru27 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh27 ru27 r16_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx28 r16_5 ru28 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh28 ru28 r16_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx29 r16_6 ru29 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh29 ru29 r16_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx30 r16_7 ru30 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh30 ru30 r16_8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx31 r16_8 ru31 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh31 ru31 r16_9 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx32 r16_9 ru32 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh32 ru32 r16_10 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx33 r16_10 ru33 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh33 ru33 r16_11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx34 r16_11 ru34 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh34 ru34 r16_12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx35 r16_12 ru35 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh35 ru35 r16_13 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx36 r16_13 ru36 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh36 ru36 r16_14 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx37 r16_14 ru37 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh37 ru37 r16_15 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx38 r16_15 ru38 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh38 ru38 s8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim4 s16 TRIM4 s8 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on-resistance under 3 % of a unit at ss, 1.62 V and 85 C
 
 * 8 units, bypassed by TRIM3
-xrx38 s8 ru38 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh38 ru38 r8_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx39 r8_1 ru39 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh39 ru39 r8_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx40 r8_2 ru40 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh40 ru40 r8_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx41 r8_3 ru41 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh41 ru41 r8_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx42 r8_4 ru42 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh42 ru42 r8_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx43 r8_5 ru43 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh43 ru43 r8_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx44 r8_6 ru44 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh44 ru44 r8_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx45 r8_7 ru45 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh45 ru45 s4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx39 s8 ru39 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh39 ru39 r8_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx40 r8_1 ru40 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh40 ru40 r8_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx41 r8_2 ru41 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh41 ru41 r8_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx42 r8_3 ru42 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh42 ru42 r8_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx43 r8_4 ru43 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh43 ru43 r8_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx44 r8_5 ru44 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh44 ru44 r8_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx45 r8_6 ru45 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh45 ru45 r8_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx46 r8_7 ru46 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh46 ru46 s4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim3 s8 TRIM3 s4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 4 units, bypassed by TRIM2
-xrx46 s4 ru46 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh46 ru46 r4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx47 r4_1 ru47 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh47 ru47 r4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx48 r4_2 ru48 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh48 ru48 r4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx49 r4_3 ru49 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh49 ru49 s2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx47 s4 ru47 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh47 ru47 r4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx48 r4_1 ru48 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh48 ru48 r4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx49 r4_2 ru49 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh49 ru49 r4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx50 r4_3 ru50 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh50 ru50 s2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim2 s4 TRIM2 s2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 2 units, bypassed by TRIM1
-xrx50 s2 ru50 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh50 ru50 r2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx51 r2_1 ru51 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh51 ru51 s1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx51 s2 ru51 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh51 ru51 r2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx52 r2_1 ru52 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh52 ru52 s1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim1 s2 TRIM1 s1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 1 unit, bypassed by TRIM0
-xrx52 s1 ru52 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh52 ru52 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx53 s1 ru53 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh53 ru53 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim0 s1 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * current outputs

@@ -18,10 +18,14 @@ xtailb2 tailb IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.
 xtailb3 tailb IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sensing pairs
-xsensep sense OUTP taila VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ bias core device at half its current, linear over 0.1 V
-xrefp CMC VREF taila VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xsensen sense OUTN tailb VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xrefn CMC VREF tailb VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsensepa sense OUTP taila VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ the bias core device at half its current, in halves for the common-centroid layout, linear over 0.1 V
+xsensepb sense OUTP taila VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xrefpa CMC VREF taila VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xrefpb CMC VREF taila VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xsensena sense OUTN tailb VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xsensenb sense OUTN tailb VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xrefna CMC VREF tailb VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xrefnb CMC VREF tailb VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
 * diode loads
 xcmca CMC CMC cmc_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54 $ I_ref, reference for every common-mode source

@@ -34,12 +34,18 @@ xtail22 tail IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.4
 xtail23 tail IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, copies of the bias core device at its current
-xinp0 mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ bias core device at its current, three per side
-xinp1 mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xinp2 mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xinn0 mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xinn1 mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xinn2 mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xinp0a mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ the bias core device at its current, in halves for the common-centroid layout, three per side
+xinp0b mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinp1a mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinp1b mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinp2a mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinp2b mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn0a mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn0b mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn1a mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn1b mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn2a mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn2b mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
 * output mirrors, 1 to 1
 xdp0 mp mp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.56 l=14.2 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ L sets the mirror pole near 11 fc like the other sections
