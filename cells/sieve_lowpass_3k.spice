@@ -25,8 +25,4 @@ xcoutn7 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.87 l=33.87 $ eight per output, 
 * gate capacitance that ignores the MIM corner, so this node's fixed share matches the other sections
 xcfixp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=12.0 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 120 um2 of inverted gate, about 1.0 pF
 xcfixn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=12.0 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 120 um2 of inverted gate, about 1.0 pF
-
-* wire-load estimates, to go once drawn
-cwirep OUTP VSS 50f
-cwiren OUTN VSS 50f
 .ends
