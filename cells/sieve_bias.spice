@@ -1,18 +1,30 @@
 .subckt sieve_bias TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBOPA IB3K1 IB3K2 IB3KC IB20K1 IB20K2 IB20KC IB100K1 IB100K2 IB100KC VDD VSS
 
 * beta multiplier core
-xmrefa md vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ 0.14 uA, I*R about 75 mV for an overdrive near 150 mV, in halves like every input device
-xmrefb md vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk1a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ eight halves, four times xmref, K = 4
-xmk1b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk2a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk2b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk3a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk3b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk4a kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmk4b kd vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmpa pd vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low gm/Id, small to keep vp light
-xmpb pb vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref1a md vn mref1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 0.14 uA, I*R about 75 mV for an overdrive near 150 mV; each stack has the W/L of an input half at four times its area, for matching
+xmref1b mref1_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmref2a md vn mref2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmref2b mref2_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk1a kd vn mk1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ eight stacks, four times xmref, K = 4
+xmk1b mk1_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk2a kd vn mk2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk2b mk2_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk3a kd vn mk3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk3b mk3_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk4a kd vn mk4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk4b mk4_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk5a kd vn mk5_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk5b mk5_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk6a kd vn mk6_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk6b mk6_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk7a kd vn mk7_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk7b mk7_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk8a kd vn mk8_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmk8b mk8_1 vn rtop VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmpaa pd vp mpa_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of W = 2, L = 20, four times the area of one L = 20 device for matching
+xmpab mpa_1 vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpba pb vp mpb_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpbb mpb_1 vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * core cascodes
 * the cascode gates sit on vn and vp, so each cascode is wide and runs in weak
@@ -42,14 +54,22 @@ xmkicko vpo kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.
 * output reference
 * the output gates hang on a diode of their own, fed by four copies of the core
 * current, so that their capacitance stays out of the core loop.
-xmo1a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo1b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo2a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo2b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo3a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo3b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo4a od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
-xmo4b od vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xmo1a od vn mo1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ eight stacks like xmref
+xmo1b mo1_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo2a od vn mo2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo2b mo2_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo3a od vn mo3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo3b mo3_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo4a od vn mo4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo4b mo4_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo5a od vn mo5_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo5b mo5_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo6a od vn mo6_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo6b mo6_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo7a od vn mo7_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo7b mo7_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo8a od vn mo8_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmo8b mo8_1 vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmco vpo vn od VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=1 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ four times xmcnd
 xmpo1a vpo vpo mpo1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, I_ref
 xmpo1b mpo1_1 vpo mpo1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -123,3 +123,51 @@ gm*R falls from 0.89 to 0.82 as the code rises, so the 31 steps of the string ga
 against 1.88 of resistance. The slow corner landed on code 30 of 31 and a mismatch sample on 31. The
 string's unit was lengthened by 12 % and its fixed part cut from 35 to 29 units, which widens the range
 to 0.69 to 1.43 of the nominal string.
+
+Section tails out of saturation on hot trimmed parts
+---------------------------------------------------
+A slow part trimmed to code 28 and then run at 85 C and 1.62 V carried 1.86 times the nominal current in
+every input device, because the bias holds gm while the mobility falls. The input pair's overdrive rose
+to about 340 mV, the tail node fell to 95 mV and the top device of each two-device tail stack sat 11 mV
+inside triode with the full input swing (headroom bench, schematic). The gm-setting devices were widened
+1.4 times, from W = 0.75 to 1.05 um at the same L, so the bias runs at I*R of about 75 mV and a
+nominal overdrive near 150 mV, and the tails and bias diodes became single devices with no stack node.
+The worst tail now keeps 117 mV beyond saturation there. THD rose from 0.67 to 1.61 % at slow.
+
+Bias core cascodes too strong to leave room below them
+------------------------------------------------------
+At the same condition the K devices kept only 19 mV of saturation margin and the core PMOS pair sat 6 mV
+inside triode, because the self-biased cascodes at L = 4 um needed most of the voltage their gates
+allowed. Shorter and wider cascodes (L = 1 um, W = 32 and 20 um) run deeper in weak inversion and leave
+every core device at least 61 mV of margin at slow, fast and slow-hot (headroom bench, schematic).
+
+100 kHz channel following the TIA's closed-loop response
+--------------------------------------------------------
+After trim the 100 kHz channel sat 1.5 % below the 20 kHz one at slow and 0.7 % above it at fast. A
+probe of the TIA output showed its transimpedance 1.0 % down at 100 kHz at slow and 0.54 % up at fast,
+since Rf*Cf and the loop's damping follow the resistor and capacitor corners. With Cf at 0.2 pF and the
+opamp at about 60 MHz the closed loop reaches well past 1 MHz, and the 100 kHz channel's skew against
+the 20 kHz one is now -0.35 to +0.15 % over the three corners (trim bench, no mismatch, schematic).
+
+Linear string and the asymmetric process spread
+-----------------------------------------------
+The string needed at fast is 1.84 times the one needed at slow, so a string whose steps are equal in
+ohms cannot put typical parts in the middle of the code range and keep the step at slow fine at the same
+time. With typical parts on code 15.5 the step at slow would be 4.1 % of the string, and a uniform
+quantisation error of that size alone leaves mean plus three sigma at 3.6 % of the 4 % row. The string
+is now 53 units of 15 kOhm with 22 fixed, which puts fast parts near code 4, typical near 17 and slow
+near 26, with a step of 3.7 % at slow.
+
+Input pairs in halves against whole core devices
+------------------------------------------------
+The 3 kHz layout splits each input device into two halves of W = 0.525 um for its common-centroid
+pairs. At the same current the halves gave 1.9 % less gm than one W = 1.05 um device, and the drawn
+section's corner fell with it while the bias core kept whole devices. Every gm-setting device in the
+schematics, the bias core included, is now two halves, so the sections track the core again.
+
+Drawn wiring on the 3 kHz outputs
+---------------------------------
+The extracted 3 kHz section carries about 0.43 pF of wiring on each output against the 50 fF estimate,
+mostly its met1 output tracks, and its corner fell 1.4 % against the 20 kHz channel after trim (trim
+bench, extracted). The MIM units went from 33.87 to 33.61 um a side, which brings the skew to +0.2 % at
+typical.
