@@ -15,12 +15,13 @@ STRING_DUMMIES = 2
 PITCH = 1.2
 TRIM_W, TRIM_L = 8.0, 0.5
 
-# beta multiplier and output reference in halves on one gate (vn), rows from the bottom
-CORE_W, CORE_L = 0.525, 19.0
-CORE_ROWS = (["dummy", "sense", "sense", "out", "out", "out", "out", "k", "k", "ref", "k", "k"]
-             + ["k", "k", "ref", "k", "k", "out", "out", "out", "out", "sense", "sense", "dummy"])
+# beta multiplier and output reference as two-device stacks on one gate (vn), rows from the bottom
+CORE_W, CORE_L = 1.05, 19.0
+CORE_ROWS = (["dummy", "out", "out", "out", "out", "k", "k", "ref", "k", "k"]
+             + ["k", "k", "ref", "k", "k", "out", "out", "out", "out", "dummy"])
 # (source, drain) of each kind
-CORE_NETS = {"sense": ("VSS", "kick"), "out": ("VSS", "od"), "k": ("rtop", "kd"), "ref": ("VSS", "md")}
+CORE_NETS = {"out": ("VSS", "od"), "k": ("rtop", "kd"), "ref": ("VSS", "md")}
+SENSE_W = 2.1
 
 # cascodes as fingers, one row each: (source, drain, finger width)
 CASCODE_L = 1.0
@@ -33,7 +34,7 @@ KICK_DRAINS = ["vp", "vpo"]
 
 # pmos: start-up stack folded into two rows, core pair, op-amp units, output stacks
 START_W, START_L, START_DEPTH = 0.42, 20.0, 4
-PAIR_W, PAIR_L = 1.0, 20.0
+PAIR_W, PAIR_L = 2.0, 20.0
 OPA_W, OPA_L, OPA_UNITS = 1.0, 20.0, 12
 OUT_W, OUT_L, OUT_DEPTH = 4.0, 20.0, 4
 OUTPUTS = ["IB3K1", "IB3K2", "IB3KC", "IB20K1", "IB20K2", "IB20KC", "IB100K1", "IB100K2", "IB100KC"]
@@ -161,10 +162,11 @@ def tie_dummies(cell, device, rows, strap):
 
 
 def core(cell, x0, y0, x1, lines, rtop_x, rtop_y):
-    """Beta multiplier, output reference, cascodes and kick devices in one p+ guard ring."""
+    """Beta multiplier, output reference, cascodes, kick and sense devices in one p+ guard ring."""
     core_x, core_y = rtop_x + 0.8, y0 + RING + 1.0
-    array = mos(cell, "nlvt", core_x, core_y, CORE_L, [CORE_W] * len(CORE_ROWS), [True, True],
-                dummies=(0, len(CORE_ROWS) - 1))
+    # rows 0.3 apart keep the middle ones within 15 um of the ring's taps (LU.2)
+    array = mos(cell, "nlvt", core_x, core_y, CORE_L, [CORE_W] * len(CORE_ROWS), [True, False, True],
+                row_gap=0.3, dummies=(0, len(CORE_ROWS) - 1))
     tie_dummies(cell, array, (0, len(CORE_ROWS) - 1), array.straps["top"])
     local = {net: array.box[2] + 0.8 + 0.6 * k for k, net in enumerate(["kick", "od", "kd", "md"])}
     reach = {net: [] for net in list(local) + ["rtop"]}
@@ -206,7 +208,15 @@ def core(cell, x0, y0, x1, lines, rtop_x, rtop_y):
     link(cell, x, local["kick"], y + 1.0)
     reach["kick"].append(y + 1.0)
 
-    top = max(array.straps["top"][3], strap[3]) + 1.0 + RING
+    # start-up sense device, one gate long, above the kick devices
+    sense = mos(cell, "nlvt", casc_x, y + 2.2, CORE_L, [SENSE_W], [True, True])
+    stub(cell, sense.rows[0][-1], x1 - RING / 2, via=False)
+    x, y = centre(sense.rows[0][0])
+    link(cell, x, local["kick"], y, start_on_met1=True)
+    reach["kick"].append(y)
+    link(cell, sense.straps["top"][2] - 0.5, lines["vn"], centre(sense.straps["top"])[1], start_on_met1=True)
+
+    top = max(array.straps["top"][3], sense.straps["top"][3]) + 1.0 + RING
     ring(cell, "p", x0, y0, x1, top)
     reach["kick"].append(top + 0.75)
     for net, x in local.items():
@@ -253,7 +263,7 @@ def pmos(cell, x0, y0, x1, lines, kick_x):
     reach["vpo"].append(centre(strap)[1])
 
     pair_x = opa.box[2] + 2.4
-    pair = mos(cell, "plvt", pair_x, y, PAIR_L, [PAIR_W] * 4, [True, True], dummies=(0, 3))
+    pair = mos(cell, "plvt", pair_x, y, PAIR_L, [PAIR_W] * 4, [True, False, True], dummies=(0, 3))
     tie_dummies(cell, pair, (0, 3), pair.straps["top"])
     for row in (1, 2):
         stub(cell, pair.rows[row][0], pair_x - 0.8)
