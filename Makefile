@@ -36,3 +36,11 @@ deps:
 
 clean:
 	rm -rf build
+
+.PHONY: mismatch crossings
+
+mismatch: deps
+	$(PYTHON) scripts/mismatch.py --samples 30 --seed 5
+
+crossings: deps
+	$(PYTHON) scripts/crossings.py

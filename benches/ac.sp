@@ -1,8 +1,13 @@
 field-sieve passband transimpedance and node capacitance
 .include macro.spice
+.include trim_search.spice
+
+* gmin stepping with node damping, as in the trim search, for a true operating point
+.option noopiter nodedamping
 
 vdd vdd 0 {vdd}
-isensor vref iin dc 0 ac 1
+* stimuli on after the trim search, so that they leave its sweeps alone
+isensor vref iin dc 0 ac 0
 
 * differential test current into each section's outputs, off for the gain sweep
 iprobe3p 0 out3p dc 0 ac 0
@@ -13,18 +18,7 @@ iprobe100p 0 out100p dc 0 ac 0
 iprobe100n out100n 0 dc 0 ac 0
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
-alterparam xhigh_tc = $&tcf
-reset
-
-ac lin 1 100 100
-let gain3 = db(v(out3p) - v(out3n))
-let gain20 = db(v(out20p) - v(out20n))
-let gain100 = db(v(out100p) - v(out100n))
-echo "gain_dbohm = $&gain3"
-echo "gain_dbohm = $&gain20"
-echo "gain_dbohm = $&gain100"
-
+alter isensor ac = 1
 ac dec 20 1 10meg
 let h3 = v(out3p) - v(out3n)
 let h20 = v(out20p) - v(out20n)
@@ -32,6 +26,16 @@ let h100 = v(out100p) - v(out100n)
 set wr_singlescale
 set wr_vecnames
 wrdata response.dat h3 h20 h100
+
+let h3_db = db(h3)
+let h20_db = db(h20)
+let h100_db = db(h100)
+meas ac gain3 find h3_db at=100
+meas ac gain20 find h20_db at=100
+meas ac gain100 find h100_db at=100
+echo "gain_dbohm = $&gain3"
+echo "gain_dbohm = $&gain20"
+echo "gain_dbohm = $&gain100"
 
 * node capacitance well above each corner, where the load OTA's conductance is small beside it
 alter isensor ac = 0

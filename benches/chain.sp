@@ -1,15 +1,13 @@
 field-sieve whole channel from power-up with two tones
 .include macro.spice
+.include trim_search.spice
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+* the dc value serves the trim search's operating points, the ramp the transient from rest
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 isensor1k vref iin dc 0 sin(0 50n 1k)
 isensor30k vref iin dc 0 sin(0 50n 30k)
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
-alterparam xhigh_tc = $&tcf
-reset
-
 save out3p out3n out20p out20n out100p out100n
 tran 2u 2.5m 1.4m 2u uic
 let d3 = v(out3p) - v(out3n)

@@ -1,23 +1,25 @@
-import os
 import sys
 
-from macro_deck import PARENT_CELLS, ROOT, TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, trim_search
+from macro_deck import TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, parent_files, trim_search
 
 # input current for the full swing, 0.2 uApp, so vtia moves 100 mV either way
 SWING_A = 0.1e-6
 MARGIN_V = 0.05
 FET_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 
-# devices that are meant to leave saturation, by cell and instance name
-EXEMPT = {
-    ("sieve_bias", "xmtrim"): "trim switch, in triode when on",
-    ("sieve_bias", "xmkick"): "start-up pull-down, off once the core runs",
-    ("sieve_bias", "xmsense"): "start-up sense, its drain held low by design",
-    ("sieve_bias", "xmpu"): "start-up pull-up stack, in triode by design",
-    ("sieve_lowpass_3k", "xcfix"): "gate capacitor",
-    ("sieve_lowpass_20k", "xcfix"): "gate capacitor",
-    ("sieve_lowpass_100k", "xcfix"): "gate capacitor",
-}
+
+def exemption(cell, words):
+    """Why a fet is meant to leave saturation, or an empty string; by connection, so drawn cells read alike."""
+    drain, gate, source, model = words[1], words[2], words[3], words[5]
+    if drain == source:
+        return "gate capacitor or dummy"
+    if cell == "sieve_bias" and model == "sky130_fd_pr__nfet_01v8":
+        return "trim switch or start-up kick"
+    if cell == "sieve_bias" and gate == "vss":
+        return "start-up pull-up"
+    if cell == "sieve_bias" and drain == "kick":
+        return "start-up sense, its drain held low"
+    return ""
 
 
 def read_subcircuits(paths):
@@ -65,7 +67,7 @@ def devices(cells, cell, path):
         instance = words[0]
         if len(words) > 5 and words[5] in FET_MODELS:
             name = f"m.{path}.{instance}.m{words[5]}"
-            reason = next((why for (owner, prefix), why in EXEMPT.items() if owner == cell and instance.startswith(prefix)), "")
+            reason = exemption(cell, words)
             if not reason and words[1] in inner:
                 reason = "inside a series stack"
             if not reason and words[1] == words[2]:
@@ -89,7 +91,7 @@ def read_margins(macro, fets):
 
 def main():
     netlist = environment("SIGNOFF_NETLIST")
-    cells = read_subcircuits([netlist] + [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in PARENT_CELLS])
+    cells = read_subcircuits([netlist] + parent_files(netlist))
     fets = devices(cells, "field_sieve", "xdut")
     if not fets:
         raise MeasurementError("no fets found under field_sieve")

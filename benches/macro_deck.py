@@ -4,7 +4,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from corner import MeasurementError, check_passband, corner_frequency  # noqa: E402
+from corner import MeasurementError, check_passband, corner_frequency, first_order_corner, search_code  # noqa: E402
 from spice import Session  # noqa: E402
 
 PARENT_CELLS = ("sieve_tia", "sieve_lowpass_3k", "sieve_lowpass_20k", "sieve_lowpass_100k", "field_sieve")
@@ -14,6 +14,12 @@ CHANNELS = {
     "20k": ("out20p", "out20n", 20e3),
     "100k": ("out100p", "out100n", 100e3),
 }
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+SEARCH_CHANNEL = "20k"
+REFERENCE_HZ = 1e3
+TEST_HZ = 20e3
 
 # the kit's first and second order coefficients of the xhigh_po body at 2000 ohm/sq
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
@@ -46,12 +52,22 @@ def subcircuit_lines(netlist_path, cell):
     raise MeasurementError(f"no subcircuit {cell} in {netlist_path}")
 
 
+def parent_files(netlist_path):
+    """The cells/ files of the levels above the leaves, less any that signoff's netlist already holds."""
+    with open(netlist_path) as handle:
+        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
+    return [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in PARENT_CELLS if cell not in defined]
+
+
 def write_deck(title, lines):
     """A deck of the whole macro on signoff's header and leaf netlist, plus the bench's own lines."""
     folder = environment("SIGNOFF_DIR")
     parts = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    parts += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in PARENT_CELLS]
+    parts += [f".include {path}" for path in parent_files(environment("SIGNOFF_NETLIST"))]
     parts.append(f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}")
+    # gmin stepping with node damping, since an undamped Newton step can overflow a res_xhigh_po
+    # body or settle the TIA feedback string on a false point far below ground
+    parts.append(".option noopiter nodedamping")
     parts += list(lines)
     parts.append(".end")
     path = os.path.join(folder, "bench.sp")
@@ -108,3 +124,30 @@ class Macro:
         self.session.command(f"let probe_value = {expression}")
         self.session.check(f"reading {expression}")
         return self.session.scalar("probe_value")
+
+
+def two_tone_corner(macro):
+    # ngspice's lin sweep of two points gives one, so both tones are the ends of a 1 kHz grid
+    macro.session.run(f"ac lin 20 {REFERENCE_HZ} {TEST_HZ}")
+    frequency = macro.session.vector("frequency").real
+    if abs(frequency[0] - REFERENCE_HZ) > 1e-6 or abs(frequency[-1] - TEST_HZ) > 1e-6:
+        raise MeasurementError("the two-tone sweep missed its tones")
+    magnitude = abs(macro.response(SEARCH_CHANNEL))
+    check_passband(SEARCH_CHANNEL, magnitude[0])
+    return first_order_corner(magnitude[-1] / magnitude[0], TEST_HZ, REFERENCE_HZ)
+
+
+def trim_search(macro, after_step=None):
+    """The production search on a macro already at 27 C and 1.8 V; returns the code found."""
+    steps = []
+
+    def corner_at(code):
+        macro.set_code(code)
+        corner = two_tone_corner(macro)
+        steps.append(code)
+        print(f"search step {len(steps)}: code {code}, 20 kHz channel corner {corner:.1f} Hz")
+        if after_step:
+            after_step()
+        return corner
+
+    return search_code(corner_at, TEST_HZ)

@@ -1,7 +1,7 @@
 import math
 import sys
 
-from macro_deck import Macro, MeasurementError, environment, subcircuit_lines, xhigh_scale
+from macro_deck import TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, subcircuit_lines, trim_search, xhigh_scale
 
 BOLTZMANN = 1.380649e-23
 START_HZ = 1.0
@@ -9,14 +9,16 @@ STOP_HZ = 1e5
 
 
 def feedback_xhigh_resistors(netlist_path):
-    """Geometry of every xhigh_po resistor in the TIA feedback cell."""
-    found = []
+    """Geometry of every xhigh_po resistor in the TIA feedback cell, which may hold none."""
+    found, resistors = [], 0
     for line in subcircuit_lines(netlist_path, "sieve_tia_feedback"):
         words = line.split()
-        if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_xhigh_po":
-            found.append(" ".join(words[5:]))
-    if not found:
-        raise MeasurementError("no res_xhigh_po found in sieve_tia_feedback")
+        if len(words) > 4 and words[4].lower().startswith("sky130_fd_pr__res_"):
+            resistors += 1
+            if words[4].lower() == "sky130_fd_pr__res_xhigh_po":
+                found.append(" ".join(words[5:]))
+    if not resistors:
+        raise MeasurementError("no resistor found in sieve_tia_feedback")
     return found
 
 
@@ -30,7 +32,10 @@ def main():
         lines += [f"xcopy{index} copy{index} 0 0 sky130_fd_pr__res_xhigh_po {geometry}", f"icopy{index} 0 copy{index} dc 1u"]
     lines += ["xfeedback_copy feedback_copy 0 0 sieve_tia_feedback", "ifeedback_copy 0 feedback_copy dc 1u"]
     macro = Macro("field-sieve input-referred noise", lines)
-    macro.condition(temp, float(environment("SIGNOFF_VDD")), 16)
+    macro.condition(TRIM_TEMP, TRIM_VDD, 0)
+    code = trim_search(macro)
+    print(f"trim_code = {code}")
+    macro.condition(temp, float(environment("SIGNOFF_VDD")), code)
 
     macro.session.run("op")
     xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(len(resistors)))

@@ -1,15 +1,17 @@
 field-sieve supply ripple at the 20 kHz outputs
 .include macro.spice
+.include trim_search.spice
+.include op_check.spice
 
-* 50 mV peak on the supply at 10 kHz
-vdd vdd 0 dc {vdd} ac 0.05
+* gmin stepping with node damping, as in the trim search, for a true operating point
+.option noopiter nodedamping
+
+* 50 mV peak on the supply at 10 kHz, on after the trim search so that it leaves its sweeps alone
+vdd vdd 0 dc {vdd} ac 0
 isensor vref iin dc 0
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
-alterparam xhigh_tc = $&tcf
-reset
-
+alter vdd ac = 0.05
 ac lin 1 10k 10k
 let ripple = 1e3*mag(v(out20p) - v(out20n))
 let at_tia = 1e3*mag(v(xdut.vtia) - v(vref))

@@ -8,12 +8,18 @@ bias start-up from supply ramps of 1 us and 1 ms
 .param tramp = 1u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
-* code 16 through 1 kOhm
-rt4 vdd trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
+* trim bits follow the ramping supply through 1 kOhm, the code set in the control block
+.param code = 0
+etrim4 trim4_source 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+etrim3 trim3_source 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+etrim2 trim2_source 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+etrim1 trim1_source 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+etrim0 trim0_source 0 vdd 0 {code - 2*floor(code/2)}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
 
 xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc vdd 0 sieve_bias
 
@@ -36,32 +42,38 @@ xloadopa ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.5 l=19 nf=1 ad=3.045 a
 .option method=gear
 
 .control
-* each ramp starts from t = 0 with every node at 0 V
-foreach ramp 1e-6 1e-3
-  let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
-  alterparam xhigh_tc = $&tcf
-  alterparam tramp = $ramp
-  reset
-  let tstop = $ramp + 400e-6
-  tran 0.1u $&tstop 0 1u uic
+* each ramp at each code end starts from t = 0 with every node at 0 V
+foreach trim 0 31
+  foreach ramp 1e-6 1e-3
+    let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+    alterparam xhigh_tc = $&tcf
+    alterparam tramp = $ramp
+    alterparam code = $trim
+    reset
+    let tstop = $ramp + 400e-6
+    tran 0.1u $&tstop 0 1u uic
 
-  * I_ref read from one output, which carries twice I_ref
-  let iref = i(vprobe)/2
-  let tail = tstop - 20e-6
-  meas tran ifinal avg iref from=$&tail to=$&tstop
-  let err = abs(iref/ifinal - 1)
-  let tsettle = -1
-  meas tran tsettle when err=0.05 cross=last
-  let settle = (tsettle - 0.95*$ramp)*1e6
-  if settle < 0
-    let settle = 0
-  end
+    * I_ref read from one output, which carries twice I_ref
+    let iref = i(vprobe)/2
+    let tail = tstop - 20e-6
+    meas tran ifinal avg iref from=$&tail to=$&tstop
+    let err = abs(iref/ifinal - 1)
+    let tsettle = -1
+    meas tran tsettle when err=0.05 cross=last
+    let settle = (tsettle - 0.95*$ramp)*1e6
+    if settle < 0
+      let settle = 0
+    end
 
-  * no figure for a dead or unsettled bias, so the row fails
-  let errend = err[length(err) - 1]
-  echo "ramp $ramp s: I_ref $&ifinal A, last 5 % crossing at $&tsettle s"
-  if ifinal > 0.05e-6 & tsettle > 0 & errend < 0.05
-    echo "settle_us = $&settle"
+    * a dead or unsettled bias stops the run, so that the row fails rather than losing one value
+    let errend = err[length(err) - 1]
+    echo "code $trim, ramp $ramp s: I_ref $&ifinal A, last 5 % crossing at $&tsettle s"
+    if ifinal > 0.05e-6 & tsettle > 0 & errend < 0.05
+      echo "settle_us = $&settle"
+    else
+      echo "bias dead or unsettled at code $trim after the $ramp s ramp"
+      quit 1
+    end
   end
 end
 .endc

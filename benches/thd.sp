@@ -1,14 +1,15 @@
 field-sieve distortion at 1 kHz and 0.2 uApp
 .include macro.spice
+.include trim_search.spice
+.include op_check.spice
+
+* gmin stepping with node damping, as in the trim search, for a true operating point
+.option noopiter nodedamping
 
 vdd vdd 0 {vdd}
 isensor vref iin dc 0 sin(0 0.1u 1k)
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
-alterparam xhigh_tc = $&tcf
-reset
-
 save out3p out3n out20p out20n out100p out100n
 tran 2u 3m 0.9m 2u
 let d3 = v(out3p) - v(out3n)

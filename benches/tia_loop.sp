@@ -15,6 +15,10 @@ field-sieve tia loop gain with the sensor at its input
 
 vdd vdd 0 {vdd}
 
+* gmin stepping with node damping, since an undamped Newton step can overflow a res_xhigh_po
+* body or settle the feedback string on a false point far below ground
+.option noopiter nodedamping klu
+
 * reference through its source impedance
 vreference vref_source 0 0.9
 rreference vref_source vref 1k
@@ -24,8 +28,8 @@ creference vref 0 10n
 rsensor iin vref 10meg
 csensor iin vref 10p
 
-* bias at mid code, trim bits through 1 kohm
-.param code = 16
+* trim bits through 1 kohm, the code set in the control block
+.param code = 0
 vtrim4 trim4_source 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vtrim3 trim3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vtrim2 trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -58,32 +62,43 @@ cload100p out100p 0 0.5p
 cload100n out100n 0 0.5p
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
-alterparam xhigh_tc = $&tcf
-reset
+* the code ends bracket every code a part ships with
+foreach trim 0 31
+  let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+  alterparam xhigh_tc = $&tcf
+  alterparam code = $trim
+  reset
 
-op
-echo "vout_dc_v = $&v(vamp)"
+  op
+  echo "tia loop at code $trim"
+  echo "vout_dc_v = $&v(vamp)"
+  if abs(v(vamp) - v(vref)) > 0.1 | abs(v(iin) - v(vref)) > 0.05
+    echo "operating point is false at code $trim: the TIA does not hold its input at the reference"
+    quit 1
+  end
 
-* voltage injection, then current injection
-ac dec 40 10 1g
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 10 1g
+  * voltage injection, then current injection
+  ac dec 40 10 1g
+  set voltage_run = $curplot
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 10 1g
+  set current_run = $curplot
 
-* return ratio from the two runs, derived for a loop whose amplifier side
-* has a finite output impedance
-let v1 = ac1.v(vfb)
-let i1 = -ac1.i(vprobe)
-let v2 = ac2.v(vfb)
-let i2 = -ac2.i(vprobe)
-let loop = (-i2*v1 - v1*v1)/(v1*v1 + v2*i1)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac loop_lf_db find loop_db at=100
-meas ac crossover_hz when loop_db=0 fall=1
-meas ac crossover_phase find loop_phase when loop_db=0 fall=1
-let pm = 180 + crossover_phase
-echo "pm_deg = $&pm"
+  * return ratio from the two runs, derived for a loop whose amplifier side
+  * has a finite output impedance
+  let v1 = {$voltage_run}.v(vfb)
+  let i1 = -{$voltage_run}.i(vprobe)
+  let v2 = {$current_run}.v(vfb)
+  let i2 = -{$current_run}.i(vprobe)
+  let loop = (-i2*v1 - v1*v1)/(v1*v1 + v2*i1)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac loop_lf_db find loop_db at=100
+  meas ac crossover_hz when loop_db=0 fall=1
+  meas ac crossover_phase find loop_phase when loop_db=0 fall=1
+  let pm = 180 + crossover_phase
+  echo "pm_deg = $&pm"
+end
 .endc
 .end

@@ -1,14 +1,9 @@
 import sys
 
-from macro_deck import CHANNELS, Macro, MeasurementError, check_passband, environment, subcircuit_lines
-from corner import error_percent, first_order_corner, search_code
+from macro_deck import CHANNELS, TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, subcircuit_lines, trim_search
+from corner import error_percent
 
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
 MID_CODE = 16
-SEARCH_CHANNEL = "20k"
-REFERENCE_HZ = 1e3
-TEST_HZ = 20e3
 HOLD_CONDITIONS = ((0.0, 1.62), (85.0, 1.62), (0.0, 1.98), (85.0, 1.98))
 
 
@@ -19,32 +14,6 @@ def probe_device():
         if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8_lvt":
             return f"@m.xdut.xbias.{words[0].lower()}.msky130_fd_pr__nfet_01v8_lvt[vth]"
     raise MeasurementError("sieve_bias has no nfet_01v8_lvt to probe")
-
-
-def two_tone_corner(macro):
-    # ngspice's lin sweep of two points gives one, so both tones are the ends of a 1 kHz grid
-    macro.session.run(f"ac lin 20 {REFERENCE_HZ} {TEST_HZ}")
-    frequency = macro.session.vector("frequency").real
-    if abs(frequency[0] - REFERENCE_HZ) > 1e-6 or abs(frequency[-1] - TEST_HZ) > 1e-6:
-        raise MeasurementError("the two-tone sweep missed its tones")
-    magnitude = abs(macro.response(SEARCH_CHANNEL))
-    check_passband(SEARCH_CHANNEL, magnitude[0])
-    return first_order_corner(magnitude[-1] / magnitude[0], TEST_HZ, REFERENCE_HZ)
-
-
-def step_reader(macro, probe):
-    """Measures one code of the search and prints it with the probe device's threshold."""
-    steps = []
-
-    def corner_at(code):
-        macro.set_code(code)
-        corner = two_tone_corner(macro)
-        steps.append(code)
-        print(f"search step {len(steps)}: code {code}, 20 kHz channel corner {corner:.1f} Hz")
-        print(f"probe_vth_v = {macro.probe(probe):.6f}")
-        return corner
-
-    return corner_at
 
 
 def main(mode):
@@ -60,7 +29,7 @@ def main(mode):
         print(f"mid_code_fc_hz_{channel} = {corner:.1f}")
     print(f"probe_vth_v = {macro.probe(probe):.6f}")
 
-    code = search_code(step_reader(macro, probe), TEST_HZ)
+    code = trim_search(macro, lambda: print(f"probe_vth_v = {macro.probe(probe):.6f}"))
     macro.set_code(code)
     trimmed = macro.corners()
     print(f"trim_code = {code}")

@@ -1,5 +1,6 @@
 """One ngspice process driven from Python through the shared library."""
 
+import atexit
 import ctypes
 import ctypes.util
 import os
@@ -51,7 +52,9 @@ class Session:
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
-        self._log = open(log_path, "w")
+        # line buffered and closed at exit, so that a bench stopped by an error leaves its whole log
+        self._log = open(log_path, "w", buffering=1)
+        atexit.register(self.close)
         self._errors = []
         self._exited = False
         self._callbacks = (
@@ -70,7 +73,8 @@ class Session:
 
     def _on_text(self, text, ident, user):
         line = text.decode(errors="replace")
-        self._log.write(line + "\n")
+        if not self._log.closed:
+            self._log.write(line + "\n")
         stream, _, message = line.partition(" ")
         if stream == "stderr" and _FATAL.search(message) and not _HARMLESS.search(message):
             self._errors.append(message.strip())
@@ -90,6 +94,8 @@ class Session:
     def check(self, step):
         if self._errors:
             found, self._errors = self._errors, []
+            self._log.write(f"failed: {step}\n")
+            self._log.flush()
             raise SpiceError(f"{step}: " + "; ".join(found[:5]))
 
     def run(self, analysis):
@@ -114,4 +120,5 @@ class Session:
         return float(np.real(values[0]))
 
     def close(self):
-        self._log.close()
+        if not self._log.closed:
+            self._log.close()
