@@ -1,4 +1,4 @@
-common-mode loop of each low-pass section, closed from the cmfb reference to the output common mode
+common-mode loop of each low-pass section, from two closed-loop runs so that a drawn section needs no break
 .include ../cells/sieve_bias.spice
 .include ../cells/sieve_ota_3k.spice
 .include ../cells/sieve_cmfb.spice
@@ -11,6 +11,9 @@ common-mode loop of each low-pass section, closed from the cmfb reference to the
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+
+* gmin stepping with node damping, since a plain Newton step can land the bias on a false state
+.option noopiter nodedamping
 
 vdd vdd 0 {vdd}
 
@@ -37,29 +40,36 @@ xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc
 xloadopa0 ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the opamp's bias diode, two units
 xloadopa1 ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* each section with its inputs at the reference and its own cmfb reference driven.
-* vcm/vdrive is L/(1+L), since VREF and the sensed outputs enter the cmfb alike.
-.param drive3 = 0 drive20 = 0 drive100 = 0
+* each section with its inputs at the reference. the first run drives its cmfb reference and gives
+* the forward path H = vcm/v(cmc). the second pushes a common-mode current into both outputs and gives
+* the cmfb's own gain A = v(cmc)/vcm, so the loop gain -A*H needs no break inside the section.
+.param drive3 = 0 drive20 = 0 drive100 = 0 push3 = 0 push20 = 0 push100 = 0
 rinp3 vref inp3 1k
 rinn3 vref inn3 1k
 vdrive3 drive3 vref dc 0 ac {drive3}
-xlowpass3k inp3 inn3 drive3 outp3 outn3 ib3k1 ib3k2 ib3kc vdd 0 sieve_lowpass_3k
+xlowpass3 inp3 inn3 drive3 outp3 outn3 ib3k1 ib3k2 ib3kc vdd 0 sieve_lowpass_3k
 cload3p outp3 0 0.5p
 cload3n outn3 0 0.5p
+ipush3p 0 outp3 dc 0 ac {push3}
+ipush3n 0 outn3 dc 0 ac {push3}
 
 rinp20 vref inp20 1k
 rinn20 vref inn20 1k
 vdrive20 drive20 vref dc 0 ac {drive20}
-xlowpass20k inp20 inn20 drive20 outp20 outn20 ib20k1 ib20k2 ib20kc vdd 0 sieve_lowpass_20k
+xlowpass20 inp20 inn20 drive20 outp20 outn20 ib20k1 ib20k2 ib20kc vdd 0 sieve_lowpass_20k
 cload20p outp20 0 0.5p
 cload20n outn20 0 0.5p
+ipush20p 0 outp20 dc 0 ac {push20}
+ipush20n 0 outn20 dc 0 ac {push20}
 
 rinp100 vref inp100 1k
 rinn100 vref inn100 1k
 vdrive100 drive100 vref dc 0 ac {drive100}
-xlowpass100k inp100 inn100 drive100 outp100 outn100 ib100k1 ib100k2 ib100kc vdd 0 sieve_lowpass_100k
+xlowpass100 inp100 inn100 drive100 outp100 outn100 ib100k1 ib100k2 ib100kc vdd 0 sieve_lowpass_100k
 cload100p outp100 0 0.5p
 cload100n outn100 0 0.5p
+ipush100p 0 outp100 dc 0 ac {push100}
+ipush100n 0 outn100 dc 0 ac {push100}
 
 .control
 let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
@@ -69,12 +79,21 @@ foreach code 31 0
     alterparam drive3 = 0
     alterparam drive20 = 0
     alterparam drive100 = 0
+    alterparam push3 = 0
+    alterparam push20 = 0
+    alterparam push100 = 0
     alterparam drive$section = 1
     alterparam code = $code
     reset
     ac dec 50 1 100meg
-    let closed = (v(outp$section) + v(outn$section))/2/(v(drive$section) - v(vref))
-    let loop = closed/(1 - closed)
+    set drive_plot = $curplot
+    let forward = (v(outp$section) + v(outn$section))/2/v(xlowpass{$section}.cmc)
+
+    alterparam drive$section = 0
+    alterparam push$section = 1
+    reset
+    ac dec 50 1 100meg
+    let loop = -{$drive_plot}.forward*v(xlowpass{$section}.cmc)/((v(outp$section) + v(outn$section))/2)
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
     meas ac fcross when loop_db=0 fall=1

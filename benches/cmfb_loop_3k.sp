@@ -1,4 +1,4 @@
-3 kHz section common-mode loop, closed from the cmfb reference to the output common mode
+3 kHz section common-mode loop, from two closed-loop runs so that the drawn cell needs no break
 .include ../cells/sieve_bias.spice
 .include ../cells/sieve_ota_3k.spice
 .include ../cells/sieve_cmfb.spice
@@ -7,6 +7,9 @@
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+
+* gmin stepping with node damping, since a plain Newton step can land the bias on a false state
+.option noopiter nodedamping
 
 vdd vdd 0 {vdd}
 
@@ -39,24 +42,36 @@ xload100k1 ib100k1 ib100k1 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.
 xload100k2 ib100k2 ib100k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xload100kc ib100kc ib100kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* section with its inputs at the reference and the cmfb reference driven.
-* vcm/vdrive is L/(1+L), since VREF and the sensed outputs enter the cmfb alike.
+* section with its inputs at the reference. the first run drives its cmfb reference and gives the
+* forward path H = vcm/v(cmc). the second pushes a common-mode current into both outputs and gives
+* the cmfb's own gain A = v(cmc)/vcm, so the loop gain -A*H needs no break inside the drawn cell.
+.param drive = 0 push = 0
 rinp vref inp 1k
 rinn vref inn 1k
-vdrive drive vref dc 0 ac 1
+vdrive drive vref dc 0 ac {drive}
 xlowpass inp inn drive outp outn ib3k1 ib3k2 ib3kc vdd 0 sieve_lowpass_3k
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+ipushp 0 outp dc 0 ac {push}
+ipushn 0 outn dc 0 ac {push}
 
 .control
 let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
 alterparam xhigh_tc = $&tcf
 foreach code 31 0
   alterparam code = $code
+  alterparam drive = 1
+  alterparam push = 0
   reset
   ac dec 50 1 100meg
-  let closed = (v(outp) + v(outn))/2/(v(drive) - v(vref))
-  let loop = closed/(1 - closed)
+  set drive_plot = $curplot
+  let forward = (v(outp) + v(outn))/2/v(xlowpass.cmc)
+
+  alterparam drive = 0
+  alterparam push = 1
+  reset
+  ac dec 50 1 100meg
+  let loop = -{$drive_plot}.forward*v(xlowpass.cmc)/((v(outp) + v(outn))/2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac fcross when loop_db=0 fall=1
