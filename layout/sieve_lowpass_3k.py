@@ -19,7 +19,7 @@ CMFB_TAIL = (10.0, 20.0, 4, 2)
 CMFB_PAIR = (1.05, 19.0, 1, 1)
 CMFB_LOAD = (4.48, 8.0, 1, 2)
 GATE_CAP = (10.0, 12.0, 1, 1)
-MIM_SIDE = 33.61
+MIM_SIDE = 33.53
 
 # devices in each row of the bias and sink groups
 BIAS_PER_ROW = 4
@@ -38,7 +38,7 @@ BUS_PITCH = 0.60
 BLOCK_GAP = 1.5
 
 # mim array
-MIM_GAP = 3.26
+MIM_GAP = 3.34
 STRAP_W = 0.4
 STRIPE_W = 0.5
 SHEET_MARGIN = 3.0
