@@ -91,7 +91,7 @@ xmpo4d mpo4_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1
 * resistor string
 * a unit is xhigh_po in series with high_po, 15 kOhm at about -0.45e-3/K
 
-* fixed part, 23 units
+* fixed part, 24 units
 xrx1 rtop ru1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625 $ xhigh_po share, about a third of the unit
 xrh1 ru1 rf_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45 $ high_po share, sets the coefficient
 xrx2 rf_1 ru2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
@@ -137,83 +137,85 @@ xrh21 ru21 rf_21 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xrx22 rf_21 ru22 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
 xrh22 ru22 rf_22 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xrx23 rf_22 ru23 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh23 ru23 s16 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrh23 ru23 rf_23 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx24 rf_23 ru24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh24 ru24 s16 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 
 * 16 units, bypassed by TRIM4
-xrx24 s16 ru24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh24 ru24 r16_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx25 r16_1 ru25 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh25 ru25 r16_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx26 r16_2 ru26 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh26 ru26 r16_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx27 r16_3 ru27 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh27 ru27 r16_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx28 r16_4 ru28 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh28 ru28 r16_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx29 r16_5 ru29 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh29 ru29 r16_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx30 r16_6 ru30 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh30 ru30 r16_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx31 r16_7 ru31 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh31 ru31 r16_8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx32 r16_8 ru32 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh32 ru32 r16_9 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx33 r16_9 ru33 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh33 ru33 r16_10 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx34 r16_10 ru34 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh34 ru34 r16_11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx35 r16_11 ru35 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh35 ru35 r16_12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx36 r16_12 ru36 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh36 ru36 r16_13 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx37 r16_13 ru37 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh37 ru37 r16_14 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx38 r16_14 ru38 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh38 ru38 r16_15 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx39 r16_15 ru39 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh39 ru39 s8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx25 s16 ru25 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh25 ru25 r16_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx26 r16_1 ru26 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh26 ru26 r16_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx27 r16_2 ru27 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh27 ru27 r16_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx28 r16_3 ru28 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh28 ru28 r16_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx29 r16_4 ru29 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh29 ru29 r16_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx30 r16_5 ru30 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh30 ru30 r16_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx31 r16_6 ru31 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh31 ru31 r16_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx32 r16_7 ru32 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh32 ru32 r16_8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx33 r16_8 ru33 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh33 ru33 r16_9 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx34 r16_9 ru34 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh34 ru34 r16_10 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx35 r16_10 ru35 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh35 ru35 r16_11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx36 r16_11 ru36 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh36 ru36 r16_12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx37 r16_12 ru37 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh37 ru37 r16_13 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx38 r16_13 ru38 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh38 ru38 r16_14 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx39 r16_14 ru39 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh39 ru39 r16_15 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx40 r16_15 ru40 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh40 ru40 s8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim4 s16 TRIM4 s8 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on-resistance under 3 % of a unit at ss, 1.62 V and 85 C
 
 * 8 units, bypassed by TRIM3
-xrx40 s8 ru40 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh40 ru40 r8_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx41 r8_1 ru41 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh41 ru41 r8_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx42 r8_2 ru42 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh42 ru42 r8_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx43 r8_3 ru43 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh43 ru43 r8_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx44 r8_4 ru44 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh44 ru44 r8_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx45 r8_5 ru45 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh45 ru45 r8_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx46 r8_6 ru46 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh46 ru46 r8_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx47 r8_7 ru47 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh47 ru47 s4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx41 s8 ru41 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh41 ru41 r8_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx42 r8_1 ru42 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh42 ru42 r8_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx43 r8_2 ru43 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh43 ru43 r8_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx44 r8_3 ru44 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh44 ru44 r8_4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx45 r8_4 ru45 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh45 ru45 r8_5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx46 r8_5 ru46 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh46 ru46 r8_6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx47 r8_6 ru47 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh47 ru47 r8_7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx48 r8_7 ru48 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh48 ru48 s4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim3 s8 TRIM3 s4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 4 units, bypassed by TRIM2
-xrx48 s4 ru48 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh48 ru48 r4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx49 r4_1 ru49 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh49 ru49 r4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx50 r4_2 ru50 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh50 ru50 r4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx51 r4_3 ru51 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh51 ru51 s2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx49 s4 ru49 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh49 ru49 r4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx50 r4_1 ru50 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh50 ru50 r4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx51 r4_2 ru51 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh51 ru51 r4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx52 r4_3 ru52 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh52 ru52 s2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim2 s4 TRIM2 s2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 2 units, bypassed by TRIM1
-xrx52 s2 ru52 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh52 ru52 r2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
-xrx53 r2_1 ru53 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh53 ru53 s1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx53 s2 ru53 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh53 ru53 r2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx54 r2_1 ru54 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh54 ru54 s1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim1 s2 TRIM1 s1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 1 unit, bypassed by TRIM0
-xrx54 s1 ru54 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
-xrh54 ru54 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
+xrx55 s1 ru55 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.625
+xrh55 ru55 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.45
 xmtrim0 s1 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * current outputs

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from devices import END, HEAD, SHARED, centre, join, label, mos, rect, res, ring, tap, via1, via2
 
 # resistor string
-FIXED_UNITS = 23
+FIXED_UNITS = 24
 BITS = [("TRIM4", 16), ("TRIM3", 8), ("TRIM2", 4), ("TRIM1", 2), ("TRIM0", 1)]
 UNITS = FIXED_UNITS + sum(units for _, units in BITS)
 XHIGH_L, HIGH_L = 1.625, 19.45
