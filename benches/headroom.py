@@ -17,7 +17,7 @@ def exemption(cell, words):
         return "trim switch or start-up kick"
     if cell == "sieve_bias" and gate == "vss":
         return "start-up pull-up"
-    if cell == "sieve_bias" and drain == "kick":
+    if cell == "sieve_bias" and "kick" in (drain, source):
         return "start-up sense, its drain held low"
     return ""
 

@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench ran once at each crossing of process, temperature, supply and passives below, on the netlists that the project's configuration gives (extracted where a block is drawn): the ac bench (the whole macro at the code its trim search finds), tia_loop and startup (codes 0 and 31) and cmfb_loop. Each cell gives the range over the values the bench printed and whether the row's limit holds.
 
-The table was made on 2026-12-21 by ``make crossings`` (``scripts/crossings.py``).
+The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py --cores 3``).
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -20,57 +20,57 @@ The table was made on 2026-12-21 by ``make crossings`` (``scripts/crossings.py``
      - cmfb_stability (at least 45 deg)
      - startup (at most 200 us)
    * - slow_cold
-     - slow and cold
+     - slow and cold at 1.98 V, the locked slow corner being at 1.62 V
      - ss
-     - 1.62 V
+     - 1.98 V
      - 0 °C
      - high
-     - 26
-     - 120.97 to 121.04, met
-     - 54.023 to 68.099, met
-     - 27.221 to 89.391, fails
-     - 0 to 55.278, met
+     - 28
+     - 120.86 to 120.93, met
+     - 53.194 to 66.877, met
+     - 65.625 to 89.82, met
+     - 0 to 61.851, met
    * - slow_hot
      - slow and hot at 1.62 V
      - ss
      - 1.62 V
      - 85 °C
      - high
-     - 26
-     - 121.33 to 121.42, met
-     - 55.529 to 68.532, met
-     - 59.516 to 89.374, met
-     - 0 to 41.487, met
+     - 28
+     - 121.22 to 121.3, met
+     - 54.631 to 67.246, met
+     - 62.208 to 89.779, met
+     - 0 to 46.22, met
    * - fast_hot
      - fast and hot at 1.62 V
      - ff
      - 1.62 V
      - 85 °C
      - low
-     - 3
-     - 119.48 to 119.54, met
-     - 50.445 to 64.064, met
-     - 50.916 to 89.394, met
-     - 0 to 41.919, met
+     - 5
+     - 119.36 to 119.42, met
+     - 49.544 to 62.694, met
+     - 53.482 to 89.572, met
+     - 0 to 44.787, met
    * - slow_passives_low
      - slow transistors, resistors and capacitors low
      - ss
      - 1.62 V
      - 0 °C
      - low
-     - 6
-     - 118.49 to 118.55, met
-     - 47.238 to 61.827, met
-     - 52.449 to 89.256, met
-     - 0 to 39.271, met
+     - 8
+     - 118.37 to 118.43, met
+     - 46.296 to 60.304, met
+     - 57.135 to 89.608, met
+     - 0 to 41.601, met
    * - fast_passives_high
      - fast transistors, resistors and capacitors high
      - ff
      - 1.98 V
      - 85 °C
      - high
-     - 24
-     - 121.99 to 122.05, fails
-     - 58.696 to 70.286, met
-     - 58.151 to 89.136, met
-     - 0 to 54.185, met
+     - 26
+     - 121.87 to 121.93, met
+     - 58.476 to 68.991, met
+     - 59.642 to 89.476, met
+     - 0 to 52.503, met

@@ -110,3 +110,110 @@ that covers it.
      - pytest cases for an out-of-order reading at three codes and for implausible passbands. Row hold at slow and fast ran clean in the run of make check on a clean clone (-1.29 to +0.98 %).
 
 The reader also checked and found to close: the TIA's phase margin with sensor capacitance of 10, 3, 1 and 0.3 pF (58.9 to 69.5 degrees at fast, 63.7 to 73.1 at slow), the loop bench's two-injection formula, start-up leakage (at most 0.0059 % of I_ref), power-up of the whole macro at slow, 0 C, 1.98 V, the bias outputs' ratio to I_ref over code, temperature and supply (1.999 to 2.008), the core devices' saturation margin, and the trim switches' on-resistance (about 2 % of one unit).
+
+Review of trimmed parts
+-----------------------
+
+The first cut was judged at code 16, which no slow or fast part ships with. Runs of the project's own benches
+at the codes that the production search finds, with more mismatch samples than CI uses and at crossings
+of the specification's ranges, gave the findings below. Each failing case is a run on the schematic of the
+first cut. The last column names the run on the present design that covers it, and says whether its
+figures come from the schematic or from the extracted layouts of the two drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 15
+     - Trim population: 16 more samples a corner put the 100 kHz channel at mean -1.79 %, sigma 0.64 % at slow, worst -3.51 %. Over 24 samples its mean plus or minus three sigma reached -3.75 % at slow and +3.65 % at fast, and it sat -1.5 % (slow) and +0.7 % (fast) from the 20 kHz channel.
+     - critical
+     - The TIA's closed-loop droop at slow and lift at fast were the cause. Cf went to 0.2 pF with the opamp at about 60 MHz, and a small gate capacitor on each 100 kHz output cancels the residual. The gm-setting devices, the bias core PMOS pair and the section diodes and tails got four times their area.
+     - make mismatch, 30 samples at each corner (seed 5), extracted bias and 3 kHz section: see the table in the mismatch record. Row trim with 8 samples in CI.
+   * - 16
+     - Trim range exhausted: a fast sample landed on code 0 and a slow one on code 30, and typical parts landed on 16 to 21.
+     - major
+     - The string is 55 units of 15 kOhm with 24 fixed. The population's common shift was halved by the larger core devices. A string whose steps are equal in ohms cannot put typical parts on code 15.5 and keep a step under 3.8 % at slow, so typical parts land near 18.
+     - make mismatch: codes by corner in the mismatch record.
+   * - 17
+     - Fragile operating point: one typical draw stopped the trim bench at code 22 with an overflow in a res_xhigh_po body expression, and its log was empty.
+     - major
+     - Every operating point starts from gmin stepping with node damping, so no Newton step puts kilovolts across a body. Rf is high_po alone. The session log is line-buffered and closed on error.
+     - make mismatch, 90 draws with none failed; every bench of the run of make check on a clean clone.
+   * - 18
+     - Main and gain rows: at fast, 85 C, 1.62 V and code 1 the 3 kHz channel's 1 kHz transimpedance read 118.08 dBOhm, and the gain spanned 118.59 to 121.11 dBOhm, off the middle of the window.
+     - major
+     - Rf is 1.045 MOhm of high_po, centred between the gain at fast process with resistors high (121.9 dBOhm) and at slow process with resistors low (118.4 dBOhm).
+     - Rows gain, main_tt and main at the trimmed codes in the run of make check; make crossings for the passive crossings.
+   * - 19
+     - Code ends: with code 1 the TIA's phase margin at fast fell to 53.5 degrees, and the loop and start-up rows saw only code 16.
+     - major
+     - tia_loop, cmfb_loop and startup run at codes 0 and 31, and the stability rows at 0 and 85 C and 1.62 and 1.98 V.
+     - Rows tia_stability, cmfb_stability and startup in the run of make check, and make crossings.
+   * - 20
+     - OTA tails out of headroom when hot: slow process trimmed to code 30, 85 C, 1.62 V left each tail 26 mV short of saturation with the full swing, the bias core PMOS pair 23 mV into triode, the common-mode loops at 15 to 19 dB of DC gain, and the 100 kHz common-mode loop at 35.9 degrees at fast, 85 C, 1.98 V and code 31.
+     - critical
+     - Overdrive lowered to about 150 mV by widening every gm-setting device, tails free of stack loss at that point, shorter and wider core cascodes.
+     - make headroom at slow and cold, slow and hot, fast and hot on the extracted blocks: the headroom record. Row cmfb_stability in the run of make check.
+   * - 21
+     - The production tester's tone level is undefined. A full-scale tone compresses the 20 kHz channel's reading by about 1.8 % and trims a part one or two steps high.
+     - major
+     - The tester's tones are at most 0.03 uApp. Not built yet: the rule stands in the tester's row of the open items.
+     - Not run. The tester and its transient check wait for the SystemVerilog model.
+   * - 22
+     - Most rows were judged at mid code, but slow and fast parts ship near codes 29 and 3, where overdrive and current are far from mid code.
+     - major
+     - Every row at a process corner runs at the code the search finds in its own ngspice process.
+     - Every bench of the run of make check prints trim_code.
+   * - 23
+     - The TIA's shift of the 100 kHz corner was budgeted for untrimmed GBW, so the trim budget exceeded 4 % at slow.
+     - major
+     - As finding 15: a faster closed loop and a fixed gate share on the 100 kHz outputs.
+     - make mismatch; trim bench at tt, slow and fast without mismatch.
+
+Findings 21 to 23 came from a second reading of the plan, without simulation.
+
+Review of the revision
+----------------------
+
+The fixes of findings 15 to 20 changed the architecture, so one reader who had no part in them worked cases
+through the revised schematics with the project's benches and small decks of its own. Its failing cases
+are its own runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 24
+     - Three res_xhigh_po segments of Rf allowed a second DC solution with the bodies negative at kilovolts. Slow draw 1, the draw CI uses, landed there at its first operating point (IIN at -18.4 kV), so trim and ripple went unmeasured.
+     - critical
+     - Rf is high_po alone, and the operating points use damped gmin stepping.
+     - Rows trim and ripple with their samples in the run of make check; make mismatch with no failed draw.
+   * - 25
+     - Section-to-section mismatch about 2.5 times its budget: over 30 draws the 100 kHz channel's mean plus or minus three sigma reached -4.36 % (slow) and +4.73 % (fast). The 100 kHz mirror devices, the 20 kHz division fingers and the single-device diodes and tails gave most of it.
+     - major
+     - Diodes and tails back to stacks at four times the area. The mirrors keep their size, since their pole sets the corner and more area at the same current would lower it.
+     - make mismatch: the mean plus or minus three sigma of every channel in the mismatch record.
+   * - 26
+     - Fast parts ran out of codes: 30 fast draws landed on codes 0 to 8, because a draw's common shift had a sigma of 2.6 to 3.2 %, mostly from the bias reference device and the core PMOS pair.
+     - major
+     - The reference, K and output-copy devices became stacks of the input half's W/L at four times its area, the core PMOS pair stacks at four times its area, and the string's fixed part grew to 24 units.
+     - make mismatch: codes by corner in the mismatch record.
+   * - 27
+     - The common-mode loop bench ran at code 16 only, where fast, 85 C, 1.98 V gives 59.3 degrees against 53.3 at code 31.
+     - minor
+     - The bench runs at codes 0 and 31, with the loop gain taken from two closed-loop runs and the cmfb node probed, which also holds for the drawn 3 kHz section.
+     - Row cmfb_stability in the run of make check; the 3 kHz configuration's own row on the extracted section.
+
+The reader also checked and found to close: headroom at the trimmed codes, the TIA's phase margin with 2 pF
+more at IIN, start-up at codes 0 and 31, noise, THD, ripple, hold, supply current, the gain and main rows,
+and the CPU time of the whole table.
