@@ -171,3 +171,31 @@ The extracted 3 kHz section carries about 0.43 pF of wiring on each output again
 mostly its met1 output tracks, and its corner fell 1.4 % against the 20 kHz channel after trim (trim
 bench, extracted). The MIM units went from 33.87 to 33.61 um a side, which brings the skew to +0.2 % at
 typical.
+
+Operating points lost to an undamped Newton step
+------------------------------------------------
+Above roughly 13 V across one unit the kit's res_xhigh_po body expression turns negative. An undamped
+Newton step put kilovolts across a body, the squared term overflowed, and ngspice printed an error
+before it recovered. The same cause left one draw with the TIA feedback string at -21 kV and another
+with the bias PMOS gate below VSS. Every operating point now starts from gmin stepping with node damping
+(``noopiter nodedamping``), Rf is high_po alone, and the session log is written line by line and closed
+on error, so a failing bench leaves its whole log.
+
+Common-mode loop read from the reference alone
+----------------------------------------------
+Once the 3 kHz section was drawn, its loop could no longer be broken at CMC, so the loop gain was first
+taken as T/(1 - T) from the output common mode's response to the cmfb reference. That assumes the
+reference and the sensed outputs reach CMC alike, and at slow, 0 C and code 0 it read 27 degrees for
+the 100 kHz section where a broken loop read 71.5. The bench now makes two closed-loop runs, one driving
+the reference and one pushing a common-mode current into the outputs, and probes the cmfb node in both,
+which gives the forward path and the cmfb's own gain separately. It reads within 0.1 degree of the broken
+loop for the 3 kHz section.
+
+K stacks short of the headroom rule at slow and cold
+----------------------------------------------------
+With the reference and K devices drawn as two-device stacks for matching, the drain-end device of each K
+stack keeps 42 mV beyond saturation at slow, 0 C, 1.62 V and code 28 (make headroom, extracted), against
+the 50 mV that the headroom rule asks. A cascode twice as wide moved it by 4 mV on the schematic, and one
+at L = 0.5 um by the same, because the cascode already runs in weak inversion, so neither was kept. The
+devices are still saturated, and every other device keeps at least 52 mV at slow and hot and 71 mV at
+fast and hot. This stands as an open item.

@@ -5,7 +5,7 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 ```
                         +-------------------------------------------+
   IIN  o---+            |  TIA                                      |
-           |   Rf (1.02 MOhm) || Cf 0.3 pF                          |
+           |   Rf (1.045 MOhm) || Cf 0.2 pF                         |
   sensor   +--/\/\/\---||-----+     |                              |
   (bench)  |                  |     |           +----------------+ |   OUT3P/N
            +---|-\  opamp     +-----+--vtia-+-->| lowpass_3k     |-+--o
@@ -19,37 +19,56 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout), in the run of `make check` on a clean clone on 2026-12-21 that ended in `SIGNOFF OPEN`. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Benches other than trim and hold run at code 16. Each cell gives the worst value, or the range, over the three channels and the mismatch samples where the row has them.
+Every figure in the table comes from one run of `.ci/run` (`make check`) on a clean clone on 2026-12-22, which took 273 s of wall time on this machine's 8 cores and ended in `SIGNOFF OPEN`. The bias (`sieve_bias`) and the 3 kHz section (`sieve_lowpass_3k`) are simulated from their extracted layouts, capacitance only; the opamp, the TIA feedback and the 20 kHz and 100 kHz sections are simulated from their schematics, with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Every bench finds the trim code in its own ngspice process with the production search at 27 °C and 1.8 V, then measures at its own temperature and supply; the codes found were 18 to 20 at tt, 27 to 29 at slow and 3 to 6 at fast. The loop and start-up benches run at codes 0 and 31 instead, which bracket every code a part can ship with, and the two stability rows also at 0 and 85 °C and 1.62 and 1.98 V. Each cell gives the range over the three channels, the codes and conditions, and the mismatch samples where the row has them.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 119.97 to 120.02 | 121.06 to 121.11 | 118.59 to 118.64 |
-| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.39 to 119.95 | 120.06 to 121.00 | 118.30 to 118.61 |
-| Corner after trim, 8 samples (trim) | ±4 % | -0.63 to +2.03 | -2.15 to +1.36 | -0.71 to +2.80 |
-| Trim code found, 8 samples (trim) | 0 to 31 | 17 to 20 | 27 to 29 | 1 to 6 |
-| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -0.88 to +0.59 | -1.29 to +0.12 | -0.98 to +0.98 |
-| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.118 | 0.107 | 0.142 |
-| of which the xhigh_po bodies' 4kT/R, added by hand (noise) | | 0.023 | 0.021 | 0.025 |
-| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 0.63 | 1.22 | 0.23 |
-| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.019 | 0.026 | 0.011 |
-| Supply current from a transient (idd) | 150 µA | 59.1 | | |
-| TIA loop phase margin (tia_loop) | 45° | 61.9 | 64.1 | 59.3 |
-| CM loop phase margin, worst section (cmfb_loop) | 45° | 66.1 | 72.4 | 57.9 |
-| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 35.9 | 40.5 | 32.2 |
+| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 120.2 | 120.9 | 119.4 |
+| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.5 to 120.1 | 120.2 to 120.8 | 118.8 to 119.3 |
+| Corner after trim, 8 samples (trim) | ±4 % | -1.15 to +1.96 | -1.44 to +1.71 | -1.19 to +1.65 |
+| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -1.21 to +1.67 | -0.90 to +0.84 | -1.58 to +4.58 |
+| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.106 | 0.093 | 0.129 |
+| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 1.21 | 1.21 | 1.00 |
+| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.015 | 0.032 | 0.008 |
+| Supply current from a transient (idd) | 150 µA | 60.4 | | |
+| TIA loop phase margin (tia_loop) | 45° | 51.0 | 53.1 | 48.4 |
+| CM loop phase margin, every section (cmfb_loop) | 45° | 57.4 | 61.8 | 52.4 |
+| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 57.2 | 57.2 | 53.1 |
 | Model against transistors (model) | ±5 % | not built | | |
 | Tester failures (tester) | 0 | not built | | |
 
-The whole `make check` took 309 s of wall time on this machine's 8 cores, 306 s of it in the specification rows. Each trim run is one ngspice process of about 45 CPU seconds, over the 30 budgeted, because every operating point of the whole macro needs gmin stepping.
+The same run planted two faults and caught both: a TIA feedback capacitor entered at a tenth of its width fails the TIA stability row (2.0 to 8.3 degrees), and a layout script with the TRIM0 and TRIM1 switch gates exchanged fails LVS of the bias.
 
-![IIN to each output at tt, slow and fast, schematic, code 16](doc/response.png)
+![IIN to each output at tt, slow and fast, at the trimmed codes](doc/response.png)
 
-`doc/response.png` is made by `make plots` from the ac bench.
+`doc/response.png` is made by `make plots` from the ac bench, with the bias and the 3 kHz section extracted.
+
+### Trimmed population, crossings and headroom
+
+Three longer runs are made outside CI and kept with their command and date:
+
+- `make mismatch` trims 30 mismatch samples at each corner (seed 5). Every channel's mean ± 3 sigma lies within -3.32 to +2.76 % (tt), -3.20 to +2.90 % (slow) and -2.86 to +2.52 % (fast), and the codes found are 17 to 20, 27 to 29 and 2 to 7. No draw failed. The table is in `doc/mismatch.rst`.
+- `make crossings` runs each block's shortest bench once at slow and cold (1.98 V), slow and hot (1.62 V), fast and hot (1.62 V), and with the passives against the transistors. Every row holds there. The gain spans 118.4 dBΩ (slow transistors, passives low) to 121.9 dBΩ (fast transistors, passives high), and the TIA's phase margin falls to 46.3 degrees at slow with passives low. The table is in `doc/crossings.rst`.
+- `make headroom` prints every transistor's vds - vdsat on the whole macro at its trimmed code with the full input swing. Every device that must saturate keeps at least 52 mV at slow and hot and 71 mV at fast and hot. At slow and cold the drain-end devices of the bias K stacks keep 42 mV, short of the 50 mV rule, and every other device at least 52 mV. The listing is in `doc/headroom.txt`.
+
+All three use the same netlists as the table, extracted for the two drawn blocks.
+
+## Layout
+
+The bias with its trim array and the 3 kHz section are drawn by one klayout.db script each in `layout/`, with the kit's devices drawn directly by the few functions in `layout/devices.py`. `make layout` writes `build/gds/CELL.gds`. Each has a configuration of its own (`signoff/sieve_bias.toml`, `signoff/sieve_lowpass_3k.toml`) with the locked corners and one row on the block alone, which the run above passed with zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match.
+
+| Block | Size | Matching | Own row in the run above |
+|---|---|---|---|
+| sieve_bias | 93 × 225 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 57.2 µs |
+| sieve_lowpass_3k | 411 × 370 µm | Gm1 and Gm2 input pairs in halves, ABBA, each in a guard ring; CMFB pairs cross-coupled; mirrors, sinks, diodes and tails interleaved; the 16 MIM units in a 4 × 4 common-centroid array inside a ring of 20 dummies | common-mode loop, at least 89.2 degrees |
+
+![sieve_bias](doc/layout_bias.png) ![sieve_lowpass_3k](doc/layout_lowpass_3k.png)
 
 ## Open items
 
-The macro is not signed off. `signoff/pending` lists what is not built yet: the real-number SystemVerilog model and its row, the SystemVerilog tester task and its row, the layouts of `sieve_bias` and `sieve_lowpass_3k`, the four planted faults, the variance measurement and the long records through the model. Every specification row that has a bench is met on the schematic.
+The macro is not signed off. `signoff/pending` lists what is not built or met: the real-number SystemVerilog model and its row, the SystemVerilog tester task and its row (its tones must stay at or below 0.03 µApp), the circuit fault that must move a figure of the model, the logic fault, the variance measurement and the long records through the model, and the bias K stacks' 42 mV of headroom at slow and cold. The tester's own transient check of its tone level waits for the tester.
 
-Some design budgets are missed while the rows they serve are met. These figures come from development runs on the schematic, outside the table's run. The bias core runs at gm*R of 0.78 to 0.90 rather than 1 (operating points at codes 0, 16 and 31 over the three corners), because of body effect on the K devices. Without mismatch the 100 kHz channel sits 1.4 % below (slow) and 0.8 % above (fast) the 20 kHz one after trim (trim bench without samples), against 0.5 % of systematic skew. The section-to-section mismatch has been measured only on 4 to 8 samples, too few to show the 0.45 % sigma budget either way.
+Typical parts land near code 18 rather than 15 or 16. The string needed at fast is 1.84 times the one needed at slow, so a string of equal steps in ohms cannot centre typical parts and keep its step at slow under about 3.8 %, which the ±4 % row needs for the trimmed population.
 
 ## Pins
 
@@ -63,15 +82,15 @@ Some design budgets are missed while the rows they serve are met. These figures 
 
 ## Operation
 
-The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf a string of res_xhigh_po and res_high_po segments (1.017 MΩ at typical, read by the noise bench on the schematic) and 0.3 pF of MIM capacitance across it. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
+The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf nine equal res_high_po segments (1.045 MΩ) and 0.2 pF of MIM capacitance across it. The opamp runs at about 60 MHz, so the closed loop stays flat well past 100 kHz. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
 
-Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. Every OTA divides its output current in a PMOS output mirror (5:1, 2:1 and 1:1 in the 3, 20 and 100 kHz sections), and every input device is a copy of the bias core device at its current, so the three sections track each other over process, temperature and code.
+Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. Every OTA divides its output current in a PMOS output mirror (5:1, 2:1 and 1:1 in the 3, 20 and 100 kHz sections). Every input device is two halves of the bias core's W/L at its current, so the three sections track each other over process, temperature and code. The 3 kHz and 100 kHz outputs carry a small gate capacitor each, which keeps their share of capacitance that does not follow the MIM corner equal to the 20 kHz node's and cancels what is left of the TIA's response at 100 kHz.
 
-The bias is an NMOS beta multiplier with K = 4 whose resistor is a string of 60 identical units, each a res_xhigh_po in series with a res_high_po. The mix gives the string a temperature coefficient of about -0.45e-3/K (schematic, string alone at 0, 27 and 85 °C with the coefficient restored), against -2.47e-3/K for res_xhigh_po alone. Its current goes out as mirrored currents to every block (2 µA to the opamp, 0.4 µA to each OTA and CMFB at the nominal string), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current, and leaves under 0.01 % of I_ref flowing once the core runs (schematic, operating points at codes 0 to 31 over the three corners).
+The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. The reference, K and output-copy devices are series stacks at four times the area of an input half with the same W/L, so a draw's common shift stays small. The bias runs at I·R of about 75 mV for a nominal overdrive near 150 mV and 0.14 µA of reference current at mid string. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. Its current goes out as mirrored currents to every block (about 2 µA to the opamp, 2·I_ref to each OTA and CMFB), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current.
 
 ### Trim
 
-The string has a fixed part of 29 units and five switched segments of 16, 8, 4, 2 and 1 units of 11.9 kΩ. TRIMk high bypasses its segment through an nfet_01v8 switch, so code 31 gives 345 kΩ and code 0 gives 714 kΩ, 0.69 to 1.43 of the 500 kΩ nominal string in 31 equal steps. A higher code gives a lower string resistance, more current and higher corners.
+The string has a fixed part of 24 units and five switched segments of 16, 8, 4, 2 and 1 units. TRIMk high bypasses its segment through an nfet_01v8 switch, so code 31 leaves 24 units (about 360 kΩ) and code 0 all 55 (about 825 kΩ) in 31 equal steps. A higher code gives a lower string resistance, more current and higher corners.
 
 The code is found at 27 °C and 1.8 V by this procedure:
 
@@ -79,29 +98,30 @@ The code is found at 27 °C and 1.8 V by this procedure:
 2. For each bit from TRIM4 down to TRIM0, set it and compare the 20 kHz channel's response to a 20 kHz tone with its response to a 1 kHz tone. Keep the bit if the corner read from the two tones, for one real pole and with the 1 kHz tone's own loss included, is at or below 20 kHz.
 3. Compare the code found with the next code up and keep the one whose corner lies nearer 20 kHz.
 
-The trim and hold benches run this search on the transistors, in one ngspice process for each corner and mismatch sample, so that the code is judged on the very draw on which it was found. Until the SystemVerilog tester task exists, the search runs in `benches/trim.py`.
+The tones must stay at or below 0.03 µApp, since a full-scale tone compresses the 20 kHz channel's reading and trims a part high. Until the SystemVerilog tester exists the search runs on the transistors, in `benches/trim.py` for the Python benches and in `benches/trim_search.spice` for the decks, in the same ngspice process as the measurement, so that the code is judged on the very draw on which it was found.
 
 ## Use
 
-The tools are those of the `chip` machine image: ngspice 45 with its shared library, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The tools are those of the `chip` machine image: ngspice 45 with its shared library, Python 3 with NumPy and the klayout module, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Run the whole channel at typical from power-up, which prints the three 1 kHz transimpedances (`z1k_dbohm`):
 
     make main
 
-Run the tests (pytest on the measurement code, then `signoff run` on every configuration in `signoff/`, then the list of open items):
+Run the tests (pytest on the measurement code, the layouts, then `signoff run` on every configuration in `signoff/`, then the list of open items):
 
     make check
 
-`.ci/run` installs what is missing and runs `make check`.
+`.ci/run` installs what is missing and runs `make check`. `make layout`, `make plots`, `make mismatch`, `make crossings` and `make headroom` build the GDS files, the response plot and the three records above.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, each device with the reason for its size |
-| benches/ | ngspice decks and the Python benches for trim, hold and noise |
-| scripts/ | measurement code: corner extraction, tone amplitude and THD, the ngspice session |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items |
-| doc/ | design review and failure notes |
+| layout/ | one klayout.db script per drawn block and the device drawing functions |
+| benches/ | ngspice decks, the production search as a deck include, and the Python benches for trim, hold, noise and headroom |
+| scripts/ | measurement code: corner extraction, tone amplitude and THD, the ngspice session, the mismatch and crossings tables |
+| tests/ | pytest tests of the measurement code with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| doc/ | design review, failure notes, the mismatch, crossings and headroom records, plots |
