@@ -1,5 +1,3 @@
-"""Each block's shortest bench at process, temperature, supply and passive crossings outside the locked corners."""
-
 import argparse
 import csv
 import datetime
@@ -28,6 +26,7 @@ CROSSINGS = (
 # the macro through the TIA and every section at the trimmed code, then the TIA, section and bias blocks
 BENCHES = ("ac", "tia_loop", "cmfb_loop", "startup")
 TRIM_CODE = re.compile(r"^\s*trim_code\s*=\s*(\d+)\s*$", re.MULTILINE)
+VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 
 
 def toml_value(value):
@@ -99,17 +98,21 @@ def read_values(path):
     return values
 
 
-def judge(row, numbers):
-    if not numbers:
-        return "no value"
-    low, high = min(numbers), max(numbers)
-    if ("min" in row and low < row["min"]) or ("max" in row and high > row["max"]):
-        return "fails"
-    return "met"
+def read_verdicts(text, names):
+    """signoff's own verdict on each row, from what signoff sim printed for one crossing."""
+    verdicts = {}
+    for line in text.splitlines():
+        found = VERDICT.match(line)
+        if found and found.group(1) in names:
+            verdicts[found.group(1)] = found.group(2)
+    missing = [name for name in names if name not in verdicts]
+    if missing:
+        raise MeasurementError(f"signoff printed no verdict for row {', '.join(missing)}")
+    return verdicts
 
 
 def trim_code(folder, crossing):
-    log = pathlib.Path(folder) / "spec" / "ac" / crossing / "run.log"
+    log = pathlib.Path(folder) / crossing / "spec" / "ac" / crossing / "run.log"
     codes = TRIM_CODE.findall(log.read_text(errors="replace")) if log.is_file() else []
     return codes[0] if len(codes) == 1 else "none"
 
@@ -123,7 +126,7 @@ def limit_text(row):
     return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
-def write_rst(path, limits, values, folder, crossings, command, date):
+def write_rst(path, limits, values, verdicts, folder, crossings, command, date):
     judged = rows(limits)
     lines = [
         "Crossings",
@@ -132,7 +135,7 @@ def write_rst(path, limits, values, folder, crossings, command, date):
         "Each block's shortest bench ran once at each crossing of process, temperature, supply and passives below, "
         "on the netlists that the project's configuration gives (extracted where a block is drawn): "
         "the ac bench (the whole macro at the code its trim search finds), tia_loop and startup (codes 0 and 31) "
-        "and cmfb_loop. Each cell gives the range over the values the bench printed and whether the row's limit holds.",
+        "and cmfb_loop. Each cell gives the range over the values the bench printed and signoff's verdict on the row.",
         "",
         f"The table was made on {date} by ``make crossings`` (``{command}``).",
         "",
@@ -153,7 +156,7 @@ def write_rst(path, limits, values, folder, crossings, command, date):
                   f"     - {passives}", f"     - {trim_code(folder, name)}"]
         for row in judged:
             numbers = values.get((row["name"], name), [])
-            verdict = judge(row, numbers)
+            verdict = verdicts[name][row["name"]]
             failed += verdict != "met"
             span = "" if not numbers else f"{min(numbers):.5g} to {max(numbers):.5g}, "
             lines.append(f"     - {span}{verdict}")
@@ -184,18 +187,29 @@ def main(argv=None):
     config = out / "crossings.toml"
     config.write_text(configuration(CONFIG.read_text(), limits))
     runs = out / "runs"
-    command = ["signoff", "sim", str(config), *BENCHES, "--corner", ",".join(crossing[0] for crossing in crossings),
-               "-j", str(options.cores), "--out", str(runs)]
-    if not options.tabulate_only:
-        print(" ".join(command), flush=True)
-        # a failing row still leaves its values, so the table, not the exit status, gives the verdict
-        subprocess.run(command, check=False)
+    names = [row["name"] for row in rows(limits)]
+    values, verdicts = {}, {}
+    for crossing in crossings:
+        name = crossing[0]
+        folder = runs / name
+        log = runs / f"{name}.log"
+        if not options.tabulate_only:
+            command = ["signoff", "sim", str(config), *BENCHES, "--corner", name, "-j", str(options.cores),
+                       "--out", str(folder)]
+            print(" ".join(command), flush=True)
+            # a missed row still leaves its values and verdict, so the table, not the exit status, tells
+            result = subprocess.run(command, check=False, capture_output=True, text=True)
+            log.write_text(result.stdout + result.stderr)
+        if not log.is_file():
+            raise MeasurementError(f"crossing {name} has no log of its run")
+        verdicts[name] = read_verdicts(log.read_text(), names)
+        values_file = folder / "spec" / "values.csv"
+        if values_file.is_file():
+            values.update(read_values(values_file))
 
-    values_file = runs / "spec" / "values.csv"
-    values = read_values(values_file) if values_file.is_file() else {}
     arguments = sys.argv[1:] if argv is None else argv
     invoked = shlex.join(["scripts/crossings.py"] + [word for word in arguments if word != "--tabulate-only"])
-    failed = write_rst(options.doc, limits, values, runs, crossings, invoked, datetime.date.today().isoformat())
+    failed = write_rst(options.doc, limits, values, verdicts, runs, crossings, invoked, datetime.date.today().isoformat())
     print(f"{len(crossings)} crossings, {failed} cells without a met row; wrote {options.doc}")
 
 
