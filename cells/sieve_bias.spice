@@ -29,8 +29,8 @@ xmpbb mpb_1 vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58
 * core cascodes
 * the cascode gates sit on vn and vp, so each cascode is wide and runs in weak
 * inversion to leave the device below it saturated. a diode copy in the
-* other branch gives both devices of each pair the same Vds.
-xmcn vp vn kd VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide and short, deep in weak inversion to leave the K device 0.1 V of saturation margin
+* other branch holds the reference side at a matching Vds.
+xmcn vp vn kd VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wider than xmcnd, since the K stacks stand on I*R, to keep them 50 mV inside saturation
 xmcnd vn vn md VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmcp vn vp pd VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short, deep in weak inversion to keep xmpa saturated at slow and hot
 xmcpd vp vp pb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

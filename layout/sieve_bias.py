@@ -26,7 +26,7 @@ SENSE_W = 2.1
 # cascodes as fingers, one row each: (source, drain, finger width)
 CASCODE_L = 1.0
 N_FINGERS, P_FINGERS = 16, 8
-N_CASCODES = [("kd", "vp", 2.0), ("md", "vn", 2.0), ("od", "vpo", 8.0)]
+N_CASCODES = [("kd", "vp", 3.0), ("md", "vn", 2.0), ("od", "vpo", 8.0)]
 P_CASCODES = [("pd", "vn", 2.5), ("pb", "vp", 2.5)]
 
 KICK_W, KICK_L = 0.42, 2.0
