@@ -157,7 +157,7 @@ figures come from the schematic or from the extracted layouts of the two drawn b
    * - 20
      - OTA tails out of headroom when hot: slow process trimmed to code 30, 85 C, 1.62 V left each tail 26 mV short of saturation with the full swing, the bias core PMOS pair 23 mV into triode, the common-mode loops at 15 to 19 dB of DC gain, and the 100 kHz common-mode loop at 35.9 degrees at fast, 85 C, 1.98 V and code 31.
      - critical
-     - Overdrive lowered to about 150 mV by widening every gm-setting device, tails free of stack loss at that point, shorter and wider core cascodes.
+     - Overdrive lowered to about 150 mV by widening every gm-setting device, which leaves the stacked tails room, and shorter and wider core cascodes, the K branch's wider than its diode copy.
      - make headroom at slow and cold, slow and hot, fast and hot on the extracted blocks: the headroom record. Row cmfb_stability in the run of make check.
    * - 21
      - The production tester's tone level is undefined. A full-scale tone compresses the 20 kHz channel's reading by about 1.8 % and trims a part one or two steps high.

@@ -194,8 +194,8 @@ loop for the 3 kHz section.
 K stacks short of the headroom rule at slow and cold
 ----------------------------------------------------
 With the reference and K devices drawn as two-device stacks for matching, the drain-end device of each K
-stack keeps 42 mV beyond saturation at slow, 0 C, 1.62 V and code 28 (make headroom, extracted), against
-the 50 mV that the headroom rule asks. A cascode twice as wide moved it by 4 mV on the schematic, and one
-at L = 0.5 um by the same, because the cascode already runs in weak inversion, so neither was kept. The
-devices are still saturated, and every other device keeps at least 52 mV at slow and hot and 71 mV at
-fast and hot. This stands as an open item.
+stack kept 42 mV beyond saturation at slow, 0 C, 1.62 V and code 28 (make headroom, extracted), against
+the 50 mV that the headroom rule asks, because the K stacks stand on I*R above VSS and the reference stacks
+do not. A cascode twice as wide on both branches, or one at L = 0.5 um, moved it by only 4 mV on the
+schematic, since the cascodes already run in weak inversion. Widening only the K branch's cascode, from
+W = 32 to 48 um, lifts the K drains and brings every device to at least 55 mV there.

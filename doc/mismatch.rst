@@ -21,83 +21,83 @@ The table was made on 2026-12-22 by ``make mismatch`` (``scripts/mismatch.py --s
      - 3 kHz
      - 30
      - 0
-     - -0.354
-     - 0.987
-     - -3.316
-     - +2.608
-     - 17 to 20
+     - -0.359
+     - 0.955
+     - -3.225
+     - +2.508
+     - 18 to 20
    * - tt
      - 20 kHz
      - 30
      - 0
-     - -0.080
-     - 0.617
-     - -1.930
-     - +1.770
-     - 17 to 20
+     - -0.069
+     - 0.762
+     - -2.355
+     - +2.216
+     - 18 to 20
    * - tt
      - 100 kHz
      - 30
      - 0
-     - -0.090
-     - 0.856
-     - -2.659
-     - +2.479
-     - 17 to 20
+     - -0.072
+     - 0.845
+     - -2.607
+     - +2.462
+     - 18 to 20
    * - slow
      - 3 kHz
      - 30
      - 0
-     - -0.538
-     - 0.888
-     - -3.203
-     - +2.127
+     - -0.217
+     - 0.982
+     - -3.164
+     - +2.730
      - 27 to 29
    * - slow
      - 20 kHz
      - 30
      - 0
-     - -0.222
-     - 0.903
-     - -2.930
-     - +2.486
+     - +0.111
+     - 0.864
+     - -2.480
+     - +2.703
      - 27 to 29
    * - slow
      - 100 kHz
      - 30
      - 0
-     - -0.368
-     - 0.858
-     - -2.941
-     - +2.205
+     - -0.039
+     - 0.890
+     - -2.709
+     - +2.631
      - 27 to 29
    * - fast
      - 3 kHz
      - 30
      - 0
-     - -0.226
-     - 0.850
-     - -2.776
-     - +2.323
-     - 2 to 7
+     - -0.297
+     - 0.809
+     - -2.724
+     - +2.129
+     - 3 to 6
    * - fast
      - 20 kHz
      - 30
      - 0
-     - +0.005
-     - 0.510
-     - -1.524
-     - +1.533
-     - 2 to 7
+     - -0.048
+     - 0.483
+     - -1.498
+     - +1.402
+     - 3 to 6
    * - fast
      - 100 kHz
      - 30
      - 0
-     - -0.169
-     - 0.897
-     - -2.859
-     - +2.520
-     - 2 to 7
+     - -0.213
+     - 0.751
+     - -2.468
+     - +2.041
+     - 3 to 6
 
 Every sample, with its draw (the seed signoff gave it), its code and each section's error:
 
