@@ -1,7 +1,7 @@
 Trim over mismatch
 ==================
 
-The trim bench searched the code and measured every section's corner error on each mismatch sample at each process corner, at 27 °C and 1.8 V. A sample whose run failed or crashed stays in the table with its reason and is left out of the statistics.
+The trim bench searched the code and measured every section's corner error on each mismatch sample at each process corner, at 27 °C and 1.8 V, on the netlists that the project's configuration gives (extracted where a block is drawn). A sample whose run failed or crashed stays in the table with its reason and is left out of the statistics.
 
 The table was made on 2026-12-22 by ``make mismatch`` (``scripts/mismatch.py --samples 30 --seed 5``), which runs ``signoff sim signoff/fieldsieve.toml trim --corner CORNER --samples 30 --seed 5`` for each corner.
 

@@ -118,7 +118,8 @@ def write_rst(path, csv_name, samples, command, count, seed, date):
         "==================",
         "",
         "The trim bench searched the code and measured every section's corner error on each mismatch sample "
-        "at each process corner, at 27 °C and 1.8 V. A sample whose run failed or crashed stays in the table "
+        "at each process corner, at 27 °C and 1.8 V, on the netlists that the project's configuration gives "
+        "(extracted where a block is drawn). A sample whose run failed or crashed stays in the table "
         "with its reason and is left out of the statistics.",
         "",
         f"The table was made on {date} by ``make mismatch`` (``{command}``), which runs "
