@@ -7,7 +7,7 @@ the trim procedure step by step, the CPU time of the longest run) and reported o
 with numbers. The architecture was fixed after the review and no requirement was eased. The table keeps each
 finding with the row, bench or test that covers it, and states what has run so far. The failing cases of
 findings 1 to 11 are the readers' hand calculations on the architecture, not simulations. Every result in
-the last column comes from the schematic.
+the last column comes from the schematic and reports the runs of the first cut, before the revisions further down.
 
 .. list-table::
    :header-rows: 1

@@ -19,23 +19,23 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` (`make check`) on a clean clone on 2026-12-22, which took 283 s of wall time on this machine's 8 cores and ended in `SIGNOFF OPEN`. The bias (`sieve_bias`) and the 3 kHz section (`sieve_lowpass_3k`) are simulated from their extracted layouts, capacitance only; the opamp, the TIA feedback and the 20 kHz and 100 kHz sections are simulated from their schematics, with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Every bench finds the trim code in its own ngspice process with the production search at 27 °C and 1.8 V, then measures at its own temperature and supply; the codes found were 18 to 20 at tt, 28 to 29 at slow and 4 to 6 at fast. The loop and start-up benches run at codes 0 and 31 instead, which bracket every code a part can ship with, and the two stability rows also at 0 and 85 °C and 1.62 and 1.98 V. Each cell gives the range over the three channels, the codes and conditions, and the mismatch samples where the row has them.
+Every figure in the table comes from one run of `.ci/run` (`make check`) on a clean clone on 2026-12-22, which took 283 s of wall time on this machine's 8 cores and ended in `SIGNOFF OPEN`. The bias (`sieve_bias`) and the 3 kHz section (`sieve_lowpass_3k`) are simulated from their extracted layouts, capacitance only; the opamp, the TIA feedback and the 20 kHz and 100 kHz sections are simulated from their schematics, with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Every bench finds the trim code in its own ngspice process with the production search at 27 °C and 1.8 V, then measures at its own temperature and supply; the codes found were 18 to 20 at tt, 28 to 29 at slow and 4 to 6 at fast. The loop and start-up benches run at codes 0 and 31 instead, which bracket every code a part can ship with, and the two stability rows also at 0 and 85 °C and 1.62 and 1.98 V. Each cell gives the range over the three channels, the codes and conditions, and the mismatch samples where the row has them. In the last column, mixed means the bias and the 3 kHz section extracted and the other blocks schematic.
 
-| Row (bench) | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 120.2 | 120.9 | 119.4 |
-| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.5 to 120.1 | 120.2 to 120.8 | 118.8 to 119.3 |
-| Corner after trim, 8 samples (trim) | ±4 % | -1.54 to +2.70 | -1.52 to +2.55 | -1.17 to +1.85 |
-| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -1.17 to +1.62 | -0.85 to +0.79 | -1.54 to +4.39 |
-| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.106 | 0.093 | 0.129 |
-| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 1.20 | 1.21 | 0.99 |
-| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.016 | 0.032 | 0.009 |
-| Supply current from a transient (idd) | 150 µA | 60.6 | | |
-| TIA loop phase margin (tia_loop) | 45° | 51.1 | 53.1 | 48.4 |
-| CM loop phase margin, every section (cmfb_loop) | 45° | 57.4 | 61.8 | 52.4 |
-| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 58.1 | 58.2 | 53.6 |
-| Model against transistors (model) | ±5 % | not built | | |
-| Tester failures (tester) | 0 | not built | | |
+| Row (bench) | Limit | tt | slow | fast | Netlists |
+|---|---|---|---|---|---|
+| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 120.2 | 120.9 | 119.4 | mixed |
+| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.5 to 120.1 | 120.2 to 120.8 | 118.8 to 119.3 | mixed |
+| Corner after trim, 8 samples (trim) | ±4 % | -1.54 to +2.70 | -1.52 to +2.55 | -1.17 to +1.85 | mixed |
+| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -1.17 to +1.62 | -0.85 to +0.79 | -1.54 to +4.39 | mixed |
+| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.106 | 0.093 | 0.129 | mixed |
+| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 1.20 | 1.21 | 0.99 | mixed |
+| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.016 | 0.032 | 0.009 | mixed |
+| Supply current from a transient (idd) | 150 µA | 60.6 | | | mixed |
+| TIA loop phase margin (tia_loop) | 45° | 51.1 | 53.1 | 48.4 | mixed |
+| CM loop phase margin, every section (cmfb_loop) | 45° | 57.4 | 61.8 | 52.4 | mixed |
+| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 58.1 | 58.2 | 53.6 | bias extracted |
+| Model against transistors (model) | ±5 % | not built | | |  |
+| Tester failures (tester) | 0 | not built | | |  |
 
 The same run planted two faults and caught both: a TIA feedback capacitor entered at a tenth of its width fails the TIA stability row (2.1 to 8.3 degrees), and a layout script with the TRIM0 and TRIM1 switch gates exchanged fails LVS of the bias.
 
