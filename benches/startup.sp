@@ -57,6 +57,7 @@ foreach trim 0 31
     let iref = i(vprobe)/2
     let tail = tstop - 20e-6
     meas tran ifinal avg iref from=$&tail to=$&tstop
+    meas tran kick_v avg v(xbias.kick) from=$&tail to=$&tstop
     let err = abs(iref/ifinal - 1)
     let tsettle = -1
     meas tran tsettle when err=0.05 cross=last
@@ -68,8 +69,11 @@ foreach trim 0 31
     * a dead or unsettled bias stops the run, so that the row fails rather than losing one value
     let errend = err[length(err) - 1]
     echo "code $trim, ramp $ramp s: I_ref $&ifinal A, last 5 % crossing at $&tsettle s"
-    if ifinal > 0.05e-6 & tsettle > 0 & errend < 0.05
+    * a quarter of the typical I_ref, about 0.14 uA
+    if ifinal > 0.035e-6 & tsettle > 0 & errend < 0.05
       echo "settle_us = $&settle"
+      * the start-up branch must let go once the core runs, or the supply sets I_ref
+      echo "kick_settled_v = $&kick_v"
     else
       echo "bias dead or unsettled at code $trim after the $ramp s ramp"
       quit 1

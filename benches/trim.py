@@ -8,12 +8,15 @@ HOLD_CONDITIONS = ((0.0, 1.62), (85.0, 1.62), (0.0, 1.98), (85.0, 1.98))
 
 
 def probe_device():
-    """The bias core's first nfet, whose threshold is printed at every step to show the draw is kept."""
+    """A bias nfet on vn with its source at VSS, whose threshold is printed at every step to show the draw is kept.
+
+    Its bias does not move with the code, unlike a cascode's or a K device's, so only the draw could move it.
+    """
     for line in subcircuit_lines(environment("SIGNOFF_NETLIST"), "sieve_bias"):
-        words = line.split()
-        if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8_lvt":
-            return f"@m.xdut.xbias.{words[0].lower()}.msky130_fd_pr__nfet_01v8_lvt[vth]"
-    raise MeasurementError("sieve_bias has no nfet_01v8_lvt to probe")
+        words = [word.lower() for word in line.split()]
+        if len(words) > 5 and words[5] == "sky130_fd_pr__nfet_01v8_lvt" and words[2] == "vn" and "vss" in (words[1], words[3]):
+            return f"@m.xdut.xbias.{words[0]}.msky130_fd_pr__nfet_01v8_lvt[vth]"
+    raise MeasurementError("sieve_bias has no nfet_01v8_lvt on vn with its source at VSS to probe")
 
 
 def main(mode):

@@ -47,7 +47,7 @@ xmpue mpu_4 VSS mpu_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218
 xmpuf mpu_5 VSS mpu_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpug mpu_6 VSS mpu_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpuh mpu_7 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsense kick vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ twice xmref, releases kick near half of I_ref
+xmsense kick vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=9.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ eight times xmref's W/L, so it outpulls the pull-up at 1.98 V and cold on fast parts
 xmkick vp kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular vt and 2 um for low leakage when off
 xmkicko vpo kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -21,7 +21,7 @@ CORE_ROWS = (["dummy", "out", "out", "out", "out", "k", "k", "ref", "k", "k"]
              + ["k", "k", "ref", "k", "k", "out", "out", "out", "out", "dummy"])
 # (source, drain) of each kind
 CORE_NETS = {"out": ("VSS", "od"), "k": ("rtop", "kd"), "ref": ("VSS", "md")}
-SENSE_W = 2.1
+SENSE_W, SENSE_L = 4.2, 9.5
 
 # cascodes as fingers, one row each: (source, drain, finger width)
 CASCODE_L = 1.0
@@ -209,7 +209,7 @@ def core(cell, x0, y0, x1, lines, rtop_x, rtop_y):
     reach["kick"].append(y + 1.0)
 
     # start-up sense device, one gate long, above the kick devices
-    sense = mos(cell, "nlvt", casc_x, y + 2.2, CORE_L, [SENSE_W], [True, True])
+    sense = mos(cell, "nlvt", casc_x, y + 2.2, SENSE_L, [SENSE_W], [True, True])
     stub(cell, sense.rows[0][-1], x1 - RING / 2, via=False)
     x, y = centre(sense.rows[0][0])
     link(cell, x, local["kick"], y, start_on_met1=True)
