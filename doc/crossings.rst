@@ -26,10 +26,10 @@ The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py -
      - 0 °C
      - high
      - 28
-     - 120.86 to 120.93, met
-     - 53.242 to 66.914, met
+     - 120.71 to 120.78, met
+     - 52.9 to 66.643, met
      - 65.6 to 89.82, met
-     - 0 to 62.28, met
+     - 0 to 41.377, met
    * - slow_hot
      - slow and hot at 1.62 V
      - ss
@@ -37,10 +37,10 @@ The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py -
      - 85 °C
      - high
      - 28
-     - 121.21 to 121.3, met
-     - 54.666 to 67.274, met
+     - 121.06 to 121.15, met
+     - 54.327 to 67.004, met
      - 62.184 to 89.779, met
-     - 0 to 48.256, met
+     - 0 to 55.955, met
    * - fast_hot
      - fast and hot at 1.62 V
      - ff
@@ -48,10 +48,10 @@ The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py -
      - 85 °C
      - low
      - 5
-     - 119.36 to 119.42, met
-     - 49.574 to 62.721, met
+     - 119.21 to 119.27, met
+     - 49.218 to 62.409, met
      - 53.466 to 89.576, met
-     - 0 to 46.312, met
+     - 0 to 43.596, met
    * - slow_passives_low
      - slow transistors, resistors and capacitors low
      - ss
@@ -59,10 +59,10 @@ The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py -
      - 0 °C
      - low
      - 8
-     - 118.37 to 118.43, met
-     - 46.347 to 60.352, met
+     - 118.22 to 118.28, met
+     - 45.995 to 60.034, met
      - 57.068 to 89.608, met
-     - 0 to 43.355, met
+     - 0 to 44.776, met
    * - fast_passives_high
      - fast transistors, resistors and capacitors high
      - ff
@@ -70,7 +70,7 @@ The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py -
      - 85 °C
      - high
      - 26
-     - 121.87 to 121.93, met
-     - 58.474 to 69.012, met
+     - 121.72 to 121.78, met
+     - 56.437 to 68.755, met
      - 59.63 to 89.477, met
-     - 0 to 53.433, met
+     - 0 to 54.092, met

@@ -147,7 +147,7 @@ figures come from the schematic or from the extracted layouts of the two drawn b
    * - 18
      - Main and gain rows: at fast, 85 C, 1.62 V and code 1 the 3 kHz channel's 1 kHz transimpedance read 118.08 dBOhm, and the gain spanned 118.59 to 121.11 dBOhm, off the middle of the window.
      - major
-     - Rf is 1.045 MOhm of high_po, centred between the gain at fast process with resistors high (121.9 dBOhm) and at slow process with resistors low (118.4 dBOhm).
+     - Rf is high_po alone, centred between the gain at fast process with passives high and at slow process with passives low (finding 29 moved it to 1.027 MOhm).
      - Rows gain, main_tt and main at the trimmed codes in the run of make check; make crossings for the passive crossings.
    * - 19
      - Code ends: with code 1 the TIA's phase margin at fast fell to 53.5 degrees, and the loop and start-up rows saw only code 16.
@@ -217,3 +217,40 @@ are its own runs on the schematic.
 The reader also checked and found to close: headroom at the trimmed codes, the TIA's phase margin with 2 pF
 more at IIN, start-up at codes 0 and 31, noise, THD, ripple, hold, supply current, the gain and main rows,
 and the CPU time of the whole table.
+
+Review of the matching changes
+------------------------------
+
+The fixes of findings 24 to 27 changed the bias core, the section tails, Rf, the string and the 100 kHz
+node, so a second reader who had no part in them worked cases through the result with the project's
+benches and its own decks on the schematic bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 28
+     - The start-up branch stayed on at fast process, 0 C, 1.98 V and codes 0 to 12: the grounded-gate pull-up grows with supply (248 nA at 1.98 V) and the sense device, sinking about twice I_ref, could not overcome it. I_ref was held near 113 nA whatever the code (+10 to +57 %), hold at fast moved the 3 kHz corner +5.8 % between 1.62 and 1.98 V at 0 C, and the settling row still passed.
+     - major
+     - The sense device is eight times the reference's W/L (W = 4.2, L = 9.5 um). A row of the project's own, startup_release, holds the kick node within 0.1 V of VSS once the core runs, at codes 0 and 31, 0 and 85 C and 1.62 and 1.98 V.
+     - Row startup_release in the run of make check on a clean clone; startup bench with the extracted bias at fast, 0 C, 1.98 V: kick node at most 20 mV.
+   * - 29
+     - The gain window was 0.15 dB off centre over the passive crossings: four mismatch samples at fast transistors with passives high read up to 121.97 dBOhm, and mean plus three sigma reached 122.09 dBOhm.
+     - minor
+     - Rf lowered to 1.027 MOhm.
+     - make crossings: the gain at both passive crossings in the crossings record.
+   * - 30
+     - The trim bench probed the first nfet of the extracted bias, a cascode finger whose threshold moves with the code, so the printed threshold no longer showed that a sample keeps its draw.
+     - minor
+     - The probe is a device on vn with its source at VSS, whose bias the code does not move.
+     - Row trim in the run of make check: probe_vth_v at every search step.
+
+The reader also checked and found to close: start-up settling at codes 0 and 31 over the crossings, I_ref
+against supply where the start-up lets go (0.3 to 0.6 %), the saturation margin of every stack over process,
+passives, code, temperature and supply (at least 50.8 mV), the 100 kHz gate capacitor's voltage, temperature
+and process dependence, trim at the passive crossings, and THD at the lowest overdrive.

@@ -199,3 +199,12 @@ the 50 mV that the headroom rule asks, because the K stacks stand on I*R above V
 do not. A cascode twice as wide on both branches, or one at L = 0.5 um, moved it by only 4 mV on the
 schematic, since the cascodes already run in weak inversion. Widening only the K branch's cascode, from
 W = 32 to 48 um, lifts the K drains and brings every device to at least 55 mV there.
+
+Start-up branch held on by the supply
+-------------------------------------
+At fast process, 0 C and 1.98 V the grounded-gate pull-up of the start-up branch carried about 248 nA,
+more than the sense device could sink at low codes, so the kick devices kept pulling the core and I_ref
+followed the supply instead of the string (113 nA at codes 0 to 12 against 74 to 102 nA). The settling row
+passed, since it compares I_ref with its own final value. The sense device is now eight times the
+reference's W/L and the kick node sits within 20 mV of VSS at every corner and condition (startup bench,
+extracted bias), which a row of the project's own now holds.

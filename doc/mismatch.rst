@@ -32,17 +32,17 @@ The table was made on 2026-12-22 by ``make mismatch`` (``scripts/mismatch.py --s
      - 0
      - -0.069
      - 0.762
-     - -2.355
-     - +2.216
+     - -2.354
+     - +2.217
      - 18 to 20
    * - tt
      - 100 kHz
      - 30
      - 0
-     - -0.072
-     - 0.845
-     - -2.607
-     - +2.462
+     - -0.047
+     - 0.846
+     - -2.584
+     - +2.490
      - 18 to 20
    * - slow
      - 3 kHz
@@ -57,46 +57,46 @@ The table was made on 2026-12-22 by ``make mismatch`` (``scripts/mismatch.py --s
      - 20 kHz
      - 30
      - 0
-     - +0.111
+     - +0.113
      - 0.864
-     - -2.480
-     - +2.703
+     - -2.478
+     - +2.705
      - 27 to 29
    * - slow
      - 100 kHz
      - 30
      - 0
-     - -0.039
-     - 0.890
-     - -2.709
-     - +2.631
+     - +0.014
+     - 0.891
+     - -2.660
+     - +2.689
      - 27 to 29
    * - fast
      - 3 kHz
      - 30
      - 0
-     - -0.297
+     - -0.298
      - 0.809
      - -2.724
-     - +2.129
+     - +2.128
      - 3 to 6
    * - fast
      - 20 kHz
      - 30
      - 0
-     - -0.048
+     - -0.049
      - 0.483
-     - -1.498
-     - +1.402
+     - -1.499
+     - +1.401
      - 3 to 6
    * - fast
      - 100 kHz
      - 30
      - 0
-     - -0.213
-     - 0.751
-     - -2.468
-     - +2.041
+     - -0.208
+     - 0.752
+     - -2.463
+     - +2.047
      - 3 to 6
 
 Every sample, with its draw (the seed signoff gave it), its code and each section's error:

@@ -5,7 +5,7 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 ```
                         +-------------------------------------------+
   IIN  o---+            |  TIA                                      |
-           |   Rf (1.045 MOhm) || Cf 0.2 pF                         |
+           |   Rf (1.027 MOhm) || Cf 0.2 pF                         |
   sensor   +--/\/\/\---||-----+     |                              |
   (bench)  |                  |     |           +----------------+ |   OUT3P/N
            +---|-\  opamp     +-----+--vtia-+-->| lowpass_3k     |-+--o
@@ -82,11 +82,11 @@ Typical parts land near code 18 rather than 15 or 16. The string needed at fast 
 
 ## Operation
 
-The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf nine equal res_high_po segments (1.045 MΩ) and 0.2 pF of MIM capacitance across it. The opamp runs at about 60 MHz, so the closed loop stays flat well past 100 kHz. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
+The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VREF less Rf times the input current, with Rf nine equal res_high_po segments (1.027 MΩ) and 0.2 pF of MIM capacitance across it. The opamp runs at about 60 MHz, so the closed loop stays flat well past 100 kHz. Each section takes the TIA output against VREF and gives a differential output whose passband gain is one, so every channel's passband transimpedance is Rf, about 120 dBΩ.
 
 Each section is a fully differential first-order gm-C low-pass. The input OTA (Gm1) drives two MIM capacitors to VSS, a load OTA (Gm2) with crossed inputs sets the pole, and a CMFB amplifier holds the output common mode at VREF. Every OTA divides its output current in a PMOS output mirror (5:1, 2:1 and 1:1 in the 3, 20 and 100 kHz sections). Every input device is two halves of the bias core's W/L at its current, so the three sections track each other over process, temperature and code. The 3 kHz and 100 kHz outputs carry a small gate capacitor each, which keeps their share of capacitance that does not follow the MIM corner equal to the 20 kHz node's and cancels what is left of the TIA's response at 100 kHz.
 
-The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. The reference, K and output-copy devices are series stacks at four times the area of an input half with the same W/L, so a draw's common shift stays small. The bias runs at I·R of about 75 mV for a nominal overdrive near 150 mV and 0.14 µA of reference current at mid string. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. Its current goes out as mirrored currents to every block (about 2 µA to the opamp, 2·I_ref to each OTA and CMFB), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current.
+The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. The reference, K and output-copy devices are series stacks at four times the area of an input half with the same W/L, so a draw's common shift stays small. The bias runs at I·R of about 75 mV for a nominal overdrive near 150 mV and 0.14 µA of reference current at mid string. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. Its current goes out as mirrored currents to every block (about 2 µA to the opamp, 2·I_ref to each OTA and CMFB), so every transconductance in the macro follows 1/R. A start-up branch pulls the core's gate nodes until a sense device sees the core current. The sense device is eight times the reference's W/L, so it outpulls the branch's pull-up even on fast parts at 1.98 V and 0 °C, and the branch then lets go entirely.
 
 ### Trim
 
