@@ -19,25 +19,26 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` (`make check`) on a clean clone on 2026-12-22, which took 283 s of wall time on this machine's 8 cores and ended in `SIGNOFF OPEN`. The bias (`sieve_bias`) and the 3 kHz section (`sieve_lowpass_3k`) are simulated from their extracted layouts, capacitance only; the opamp, the TIA feedback and the 20 kHz and 100 kHz sections are simulated from their schematics, with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Every bench finds the trim code in its own ngspice process with the production search at 27 °C and 1.8 V, then measures at its own temperature and supply; the codes found were 18 to 20 at tt, 28 to 29 at slow and 4 to 6 at fast. The loop and start-up benches run at codes 0 and 31 instead, which bracket every code a part can ship with, and the two stability rows also at 0 and 85 °C and 1.62 and 1.98 V. Each cell gives the range over the three channels, the codes and conditions, and the mismatch samples where the row has them. In the last column, mixed means the bias and the 3 kHz section extracted and the other blocks schematic.
+Every figure in the table comes from one run of `.ci/run` (`make check`) on a clean clone on 2026-12-22, which took 334 s of wall time on this machine's 8 cores and ended in `SIGNOFF OPEN`. The bias (`sieve_bias`) and the 3 kHz section (`sieve_lowpass_3k`) are simulated from their extracted layouts, capacitance only; the opamp, the TIA feedback and the 20 kHz and 100 kHz sections are simulated from their schematics, with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low). Every bench finds the trim code in its own ngspice process with the production search at 27 °C and 1.8 V, then measures at its own temperature and supply; the codes found were 18 to 20 at tt, 28 to 29 at slow and 4 to 6 at fast. The loop and start-up benches run at codes 0 and 31 instead, which bracket every code a part can ship with, and the two stability rows also at 0 and 85 °C and 1.62 and 1.98 V. Each cell gives the range over the three channels, the codes and conditions, and the mismatch samples where the row has them. In the last column, mixed means the bias and the 3 kHz section extracted and the other blocks schematic.
 
 | Row (bench) | Limit | tt | slow | fast | Netlists |
 |---|---|---|---|---|---|
-| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 120.2 | 120.9 | 119.4 | mixed |
-| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.5 to 120.1 | 120.2 to 120.8 | 118.8 to 119.3 | mixed |
-| Corner after trim, 8 samples (trim) | ±4 % | -1.54 to +2.70 | -1.52 to +2.55 | -1.17 to +1.85 | mixed |
-| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -1.17 to +1.62 | -0.85 to +0.79 | -1.54 to +4.39 | mixed |
-| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.106 | 0.093 | 0.129 | mixed |
-| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 1.20 | 1.21 | 0.99 | mixed |
-| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.016 | 0.032 | 0.009 | mixed |
+| Passband transimpedance at 100 Hz (ac) | 118 to 122 dBΩ | 120.0 to 120.1 | 120.7 to 120.8 | 119.2 to 119.3 | mixed |
+| 1 kHz transimpedance from power-up (chain) | 118 to 122 dBΩ | 119.4 to 120.0 | 120.1 to 120.7 | 118.7 to 119.2 | mixed |
+| Corner after trim, 8 samples (trim) | ±4 % | -1.52 to +2.73 | -1.47 to +2.57 | -1.17 to +1.85 | mixed |
+| Corner held over 1.62 to 1.98 V and 0 to 85 °C (hold) | ±15 %, stretch ±8 % | -1.17 to +1.62 | -0.86 to +0.79 | -1.54 to +2.56 | mixed |
+| Input-referred noise, 1 Hz to 100 kHz (noise) | 0.5 nA, stretch 0.3 nA | 0.108 | 0.095 | 0.131 | mixed |
+| THD at 1 kHz, 0.2 µApp (thd) | 3 % | 1.16 | 1.16 | 0.96 | mixed |
+| 20 kHz output ripple for 50 mV at 10 kHz on VDD, 4 samples (ripple) | 0.5 mV | 0.015 | 0.031 | 0.008 | mixed |
 | Supply current from a transient (idd) | 150 µA | 60.6 | | | mixed |
-| TIA loop phase margin (tia_loop) | 45° | 51.1 | 53.1 | 48.4 | mixed |
+| TIA loop phase margin (tia_loop) | 45° | 50.7 | 52.8 | 48.1 | mixed |
 | CM loop phase margin, every section (cmfb_loop) | 45° | 57.4 | 61.8 | 52.4 | mixed |
-| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 58.1 | 58.2 | 53.6 | bias extracted |
+| Bias settling after a 1 µs and a 1 ms ramp (startup) | 200 µs | 35.2 | 42.1 | 32.0 | bias extracted |
+| Start-up branch let go, kick node once settled (startup, own row) | 0.1 V | 0.017 | 0.014 | 0.020 | bias extracted |
 | Model against transistors (model) | ±5 % | not built | | |  |
 | Tester failures (tester) | 0 | not built | | |  |
 
-The same run planted two faults and caught both: a TIA feedback capacitor entered at a tenth of its width fails the TIA stability row (2.1 to 8.3 degrees), and a layout script with the TRIM0 and TRIM1 switch gates exchanged fails LVS of the bias.
+The same run planted two faults and caught both: a TIA feedback capacitor entered at a tenth of its width fails the TIA stability row (2.0 to 8.3 degrees), and a layout script with the TRIM0 and TRIM1 switch gates exchanged fails LVS of the bias.
 
 ![IIN to each output at tt, slow and fast, at the trimmed codes](doc/response.png)
 
@@ -48,7 +49,7 @@ The same run planted two faults and caught both: a TIA feedback capacitor entere
 Three longer runs are made outside CI and kept with their command and date:
 
 - `make mismatch` trims 30 mismatch samples at each corner (seed 5). Every channel's mean ± 3 sigma lies within -3.23 to +2.51 % (tt), -3.16 to +2.73 % (slow) and -2.72 to +2.13 % (fast), and the codes found are 18 to 20, 27 to 29 and 3 to 6. No draw failed. The table is in `doc/mismatch.rst`.
-- `make crossings` runs each block's shortest bench once at slow and cold (1.98 V), slow and hot (1.62 V), fast and hot (1.62 V), and with the passives against the transistors. Every row holds there. The gain spans 118.4 dBΩ (slow transistors, passives low) to 121.9 dBΩ (fast transistors, passives high), and the TIA's phase margin falls to 46.3 degrees at slow with passives low. The table is in `doc/crossings.rst`.
+- `make crossings` runs each block's shortest bench once at slow and cold (1.98 V), slow and hot (1.62 V), fast and hot (1.62 V), and with the passives against the transistors. Every row holds there. The gain spans 118.2 dBΩ (slow transistors, passives low) to 121.8 dBΩ (fast transistors, passives high), and the TIA's phase margin falls to 46.0 degrees at slow with passives low. The table is in `doc/crossings.rst`.
 - `make headroom` prints every transistor's vds - vdsat on the whole macro at its trimmed code with the full input swing. Every device that must saturate (for a series stack, its drain-end device) keeps at least 55 mV at slow and cold, 68 mV at slow and hot and 85 mV at fast and hot. The listing is in `doc/headroom.txt`.
 
 All three use the same netlists as the table, extracted for the two drawn blocks.
@@ -59,7 +60,7 @@ The bias with its trim array and the 3 kHz section are drawn by one klayout.db s
 
 | Block | Size | Matching | Own row in the run above |
 |---|---|---|---|
-| sieve_bias | 93 × 225 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 58.2 µs |
+| sieve_bias | 93 × 225 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 42.1 µs |
 | sieve_lowpass_3k | 411 × 370 µm | Gm1 and Gm2 input pairs in halves, ABBA, each in a guard ring; CMFB pairs cross-coupled; mirrors, sinks, diodes and tails interleaved; the 16 MIM units in a 4 × 4 common-centroid array inside a ring of 20 dummies | common-mode loop, at least 89.2 degrees |
 
 ![sieve_bias](doc/layout_bias.png) ![sieve_lowpass_3k](doc/layout_lowpass_3k.png)
