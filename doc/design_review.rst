@@ -142,7 +142,7 @@ figures come from the schematic or from the extracted layouts of the two drawn b
    * - 17
      - Fragile operating point: one typical draw stopped the trim bench at code 22 with an overflow in a res_xhigh_po body expression, and its log was empty.
      - major
-     - Every operating point starts from gmin stepping with node damping, so no Newton step puts kilovolts across a body. Rf is high_po alone. The session log is line-buffered and closed on error.
+     - Every operating point starts from gmin stepping with node damping, so no Newton step puts kilovolts across a body. Rf is high_po alone. The ngspice log is line-buffered and closed on error.
      - make mismatch, 90 draws with none failed; every bench of the run of make check on a clean clone.
    * - 18
      - Main and gain rows: at fast, 85 C, 1.62 V and code 1 the 3 kHz channel's 1 kHz transimpedance read 118.08 dBOhm, and the gain spanned 118.59 to 121.11 dBOhm, off the middle of the window.

@@ -178,7 +178,7 @@ Above roughly 13 V across one unit the kit's res_xhigh_po body expression turns 
 Newton step put kilovolts across a body, the squared term overflowed, and ngspice printed an error
 before it recovered. The same cause left one draw with the TIA feedback string at -21 kV and another
 with the bias PMOS gate below VSS. Every operating point now starts from gmin stepping with node damping
-(``noopiter nodedamping``), Rf is high_po alone, and the session log is written line by line and closed
+(``noopiter nodedamping``), Rf is high_po alone, and the ngspice log is written line by line and closed
 on error, so a failing bench leaves its whole log.
 
 Common-mode loop read from the reference alone
