@@ -132,7 +132,11 @@ to about 340 mV, the tail node fell to 95 mV and the top device of each two-devi
 inside triode with the full input swing (headroom bench, schematic). The gm-setting devices were widened
 1.4 times, from W = 0.75 to 1.05 um at the same L, so the bias runs at I*R of about 75 mV and a
 nominal overdrive near 150 mV, and the tails and bias diodes became single devices with no stack node.
-The worst tail now keeps 117 mV beyond saturation there. THD rose from 0.67 to 1.61 % at slow.
+The worst tail then kept 117 mV beyond saturation there, and THD rose from 0.67 to 1.61 % at slow. The
+single devices later cost matching (see below), so the tails and diodes are again two-device stacks, at
+four times their first area. The lower overdrive leaves them room: every device keeps at least 55 mV at
+slow and cold, 68 mV at slow and hot and 85 mV at fast and hot (make headroom, extracted bias and 3 kHz
+section).
 
 Bias core cascodes too strong to leave room below them
 ------------------------------------------------------
@@ -155,22 +159,37 @@ The string needed at fast is 1.84 times the one needed at slow, so a string whos
 ohms cannot put typical parts in the middle of the code range and keep the step at slow fine at the same
 time. With typical parts on code 15.5 the step at slow would be 4.1 % of the string, and a uniform
 quantisation error of that size alone leaves mean plus three sigma at 3.6 % of the 4 % row. The string
-is now 53 units of 15 kOhm with 22 fixed, which puts fast parts near code 4, typical near 17 and slow
-near 26, with a step of 3.7 % at slow.
+is now 55 units of 15 kOhm with 24 fixed. Over 30 draws a corner, fast parts land on codes 3 to 6, typical
+on 18 to 20 and slow on 27 to 29, with a step of about 3.6 % at slow (make mismatch, extracted bias and
+3 kHz section).
 
 Input pairs in halves against whole core devices
 ------------------------------------------------
 The 3 kHz layout splits each input device into two halves of W = 0.525 um for its common-centroid
-pairs. At the same current the halves gave 1.9 % less gm than one W = 1.05 um device, and the drawn
-section's corner fell with it while the bias core kept whole devices. Every gm-setting device in the
-schematics, the bias core included, is now two halves, so the sections track the core again.
+pairs. At the same current the halves gave 1.9 % less gm than one W = 1.05 um device (AC of the
+extracted section against its schematic at tt and code 16), and the drawn section's corner fell with it
+while the bias core kept whole devices. The mid-code corner of the schematic moved by -1.8 % at tt and
+-3.7 % at slow when the inputs were split (trim bench, no mismatch, schematic). Every input device in the
+schematics is now two halves, and the bias core devices are stacks of the same W/L, so the sections
+track the core again.
 
 Drawn wiring on the 3 kHz outputs
 ---------------------------------
 The extracted 3 kHz section carries about 0.43 pF of wiring on each output against the 50 fF estimate,
 mostly its met1 output tracks, and its corner fell 1.4 % against the 20 kHz channel after trim (trim
-bench, extracted). The MIM units went from 33.87 to 33.61 um a side, which brings the skew to +0.2 % at
-typical.
+bench, extracted). The MIM units went from 33.87 to 33.61 um a side, which brought the skew to +0.2 % at
+typical. The stacked tails later lengthened the output tracks to about 0.5 pF, and the units are now
+33.53 um.
+
+Matching from single-device tails and small core devices
+--------------------------------------------------------
+Over 30 draws a corner the 100 kHz channel's mean plus or minus three sigma after trim reached -4.36 %
+at slow and +4.73 % at fast, and fast draws landed on codes 0 to 8 (trim bench with mismatch, schematic).
+The section-to-section sigma came mostly from the output mirrors and the single-device diodes and tails,
+and the draw's common shift from the bias reference device and the core PMOS pair. The diodes, tails,
+reference, K and output-copy devices and the core PMOS pair now have four times their area at the same
+W/L, and every channel's mean plus or minus three sigma lies within -3.23 to +2.73 % (make mismatch,
+extracted bias and 3 kHz section).
 
 Operating points lost to an undamped Newton step
 ------------------------------------------------
