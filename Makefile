@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: main check test layout plots deps clean
+.PHONY: main check test layout model plots deps clean
 
 main: deps
 	signoff sim signoff/fieldsieve.toml chain --corner tt --out build/main
@@ -9,7 +9,7 @@ main: deps
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/sieve_*.py))
 
-check: test layout
+check: test layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -17,6 +17,22 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 layout: $(LAYOUTS)
+
+MODEL_SOURCES := model/sieve_model_pkg.sv model/sieve_pole_pair.sv model/sieve_tia_model.sv \
+  model/sieve_section_model.sv model/field_sieve_model.sv
+VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL
+
+model: build/model/tester build/model/model_bench
+
+build/model/tester: $(MODEL_SOURCES) tester/sieve_trim_tester.sv tester/tester_main.sv
+	@command -v verilator >/dev/null || { echo "verilator is not installed"; exit 1; }
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module tester_main --Mdir build/model/tester.obj -o ../tester $^
+
+build/model/model_bench: $(MODEL_SOURCES) model/model_bench.sv
+	@command -v verilator >/dev/null || { echo "verilator is not installed"; exit 1; }
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module model_bench --Mdir build/model/model_bench.obj -o ../model_bench $^
 
 build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p build/gds

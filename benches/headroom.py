@@ -1,6 +1,6 @@
 import sys
 
-from macro_deck import TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, parent_files, trim_search
+from macro_deck import Macro, MeasurementError, environment, parent_files
 
 # input current for the full swing, 0.2 uApp, so vtia moves 100 mV either way
 SWING_A = 0.1e-6
@@ -96,15 +96,12 @@ def main():
     if not fets:
         raise MeasurementError("no fets found under field_sieve")
 
-    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1", ".option klu"]
+    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 0", ".option klu"]
     macro = Macro("field-sieve headroom", lines)
-    macro.condition(TRIM_TEMP, TRIM_VDD, 16)
-    code = trim_search(macro)
+    code = macro.code
     print(f"trim_code = {code}")
 
-    temp, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
-    macro.condition(temp, vdd, code)
-    macro.set_code(code)
+    temp, vdd = macro.temp, macro.vdd
     worst = {}
     for current in (SWING_A, -SWING_A):
         macro.session.command(f"alter isensor dc = {current!r}")

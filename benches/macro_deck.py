@@ -4,7 +4,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from corner import MeasurementError, check_passband, corner_frequency, first_order_corner, search_code  # noqa: E402
+from corner import MeasurementError, check_passband, corner_frequency  # noqa: E402
 from spice import Session  # noqa: E402
 
 PARENT_CELLS = ("sieve_tia", "sieve_lowpass_3k", "sieve_lowpass_20k", "sieve_lowpass_100k", "field_sieve")
@@ -15,11 +15,6 @@ CHANNELS = {
     "100k": ("out100p", "out100n", 100e3),
 }
 
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
-SEARCH_CHANNEL = "20k"
-REFERENCE_HZ = 1e3
-TEST_HZ = 20e3
 
 # the kit's first and second order coefficients of the xhigh_po body at 2000 ohm/sq
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
@@ -60,7 +55,11 @@ def parent_files(netlist_path):
 
 
 def write_deck(title, lines):
-    """A deck of the whole macro on signoff's header and leaf netlist, plus the bench's own lines."""
+    """A deck of the whole macro on signoff's header and leaf netlist, the production trim, and the bench's own lines.
+
+    The trim include runs at load and leaves the macro at the row's conditions with the tester's code set.
+    $ROOT in it is replaced here, as signoff does in a deck.
+    """
     folder = environment("SIGNOFF_DIR")
     parts = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     parts += [f".include {path}" for path in parent_files(environment("SIGNOFF_NETLIST"))]
@@ -69,6 +68,8 @@ def write_deck(title, lines):
     # body or settle the TIA feedback string on a false point far below ground
     parts.append(".option noopiter nodedamping")
     parts += list(lines)
+    with open(os.path.join(ROOT, "benches", "trim_search.spice")) as handle:
+        parts.append(handle.read().replace("$ROOT", ROOT))
     parts.append(".end")
     path = os.path.join(folder, "bench.sp")
     with open(path, "w") as handle:
@@ -79,12 +80,23 @@ def write_deck(title, lines):
 class Macro:
     """The whole macro in one ngspice process: temperature, supply and code set in place."""
 
-    def __init__(self, title, lines):
+    def __init__(self, title, lines, characterise_at_row=False):
         deck, log = write_deck(title, lines)
-        self.session = Session(deck, log)
+        # the trim include writes its model parameters and the tester's files where it runs
+        os.chdir(environment("SIGNOFF_DIR"))
+        settings = ["characterise_at_row"] if characterise_at_row else []
+        self.session = Session(deck, log, settings)
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.temp = float(environment("SIGNOFF_TEMP"))
-        self.code = 16
+        self.code = int(self.session.scalar("const.trim_code"))
+        if not 0 <= self.code <= 31:
+            raise MeasurementError(f"the production trim left code {self.code}")
+        self.sensor_on()
+
+    def sensor_on(self):
+        """The sensor's AC stimulus, off in the deck so that the characterisation runs alone, and cleared by every reset."""
+        self.session.command("alter isensor ac = 1")
+        self.session.check("turning the sensor stimulus on")
 
     def condition(self, temp, vdd, code):
         for name, value in (("xhigh_tc", xhigh_scale(temp)), ("vdd", vdd), ("code", code)):
@@ -94,6 +106,7 @@ class Macro:
         self.session.command(f"option temp = {temp!r}")
         self.session.check(f"setting {temp} C, {vdd} V, code {code}")
         self.temp, self.vdd, self.code = temp, vdd, code
+        self.sensor_on()
 
     def set_code(self, code):
         if not 0 <= code <= 31:
@@ -124,30 +137,3 @@ class Macro:
         self.session.command(f"let probe_value = {expression}")
         self.session.check(f"reading {expression}")
         return self.session.scalar("probe_value")
-
-
-def two_tone_corner(macro):
-    # ngspice's lin sweep of two points gives one, so both tones are the ends of a 1 kHz grid
-    macro.session.run(f"ac lin 20 {REFERENCE_HZ} {TEST_HZ}")
-    frequency = macro.session.vector("frequency").real
-    if abs(frequency[0] - REFERENCE_HZ) > 1e-6 or abs(frequency[-1] - TEST_HZ) > 1e-6:
-        raise MeasurementError("the two-tone sweep missed its tones")
-    magnitude = abs(macro.response(SEARCH_CHANNEL))
-    check_passband(SEARCH_CHANNEL, magnitude[0])
-    return first_order_corner(magnitude[-1] / magnitude[0], TEST_HZ, REFERENCE_HZ)
-
-
-def trim_search(macro, after_step=None):
-    """The production search on a macro already at 27 C and 1.8 V; returns the code found."""
-    steps = []
-
-    def corner_at(code):
-        macro.set_code(code)
-        corner = two_tone_corner(macro)
-        steps.append(code)
-        print(f"search step {len(steps)}: code {code}, 20 kHz channel corner {corner:.1f} Hz")
-        if after_step:
-            after_step()
-        return corner
-
-    return search_code(corner_at, TEST_HZ)

@@ -1,11 +1,16 @@
 import math
+import os
+import re
 import sys
 
-from macro_deck import TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, subcircuit_lines, trim_search, xhigh_scale
+import numpy as np
+
+from macro_deck import Macro, MeasurementError, environment, subcircuit_lines, xhigh_scale
 
 BOLTZMANN = 1.380649e-23
 START_HZ = 1.0
 STOP_HZ = 1e5
+DENSITY_FILE = "noise_density.dat"
 
 
 def feedback_xhigh_resistors(netlist_path):
@@ -22,20 +27,36 @@ def feedback_xhigh_resistors(netlist_path):
     return found
 
 
+def spectrum_plot(total_plot):
+    """The density plot that ngspice makes just before the plot of a noise analysis's totals."""
+    found = re.fullmatch(r"noise(\d+)", total_plot)
+    if not found or int(found.group(1)) < 2:
+        raise MeasurementError(f"the noise analysis left plot {total_plot}, not a plot of totals")
+    return f"noise{int(found.group(1)) - 1}"
+
+
+def write_density(path, frequency, simulated, xhigh):
+    """Input-referred density in A/sqrt(Hz), in the layout of ngspice's wrdata."""
+    if frequency.size < 2 or frequency.shape != simulated.shape:
+        raise MeasurementError("the noise spectrum has no matching frequency and density vectors")
+    total = np.hypot(simulated, xhigh)
+    columns = np.column_stack([frequency, simulated, np.full_like(simulated, xhigh), total])
+    if not np.all(np.isfinite(columns)):
+        raise MeasurementError("the noise spectrum holds a non-finite value")
+    np.savetxt(path, columns, fmt="%.6e", header="frequency in_sim in_xhigh in_total", comments="")
+
+
 def main():
     temp = float(environment("SIGNOFF_TEMP"))
     resistors = feedback_xhigh_resistors(environment("SIGNOFF_NETLIST"))
 
     # each xhigh_po of the feedback is copied alone and read at 1 uA, with the feedback cell whole beside them
-    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1"]
+    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 0"]
     for index, geometry in enumerate(resistors):
         lines += [f"xcopy{index} copy{index} 0 0 sky130_fd_pr__res_xhigh_po {geometry}", f"icopy{index} 0 copy{index} dc 1u"]
     lines += ["xfeedback_copy feedback_copy 0 0 sieve_tia_feedback", "ifeedback_copy 0 feedback_copy dc 1u"]
     macro = Macro("field-sieve input-referred noise", lines)
-    macro.condition(TRIM_TEMP, TRIM_VDD, 0)
-    code = trim_search(macro)
-    print(f"trim_code = {code}")
-    macro.condition(temp, float(environment("SIGNOFF_VDD")), code)
+    print(f"trim_code = {macro.code}")
 
     macro.session.run("op")
     xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(len(resistors)))
@@ -46,8 +67,14 @@ def main():
 
     # the xhigh_po bodies are silent in ngspice, so their 4kT/R is referred through Rf by hand
     kelvin = temp + 273.15
-    xhigh = math.sqrt(4 * BOLTZMANN * kelvin * xhigh_ohm / feedback_ohm ** 2 * (STOP_HZ - START_HZ))
+    xhigh_density = math.sqrt(4 * BOLTZMANN * kelvin * xhigh_ohm) / feedback_ohm
+    xhigh = xhigh_density * math.sqrt(STOP_HZ - START_HZ)
     total = math.hypot(simulated, xhigh)
+
+    spectrum = spectrum_plot(plot)
+    write_density(os.path.join(environment("SIGNOFF_DIR"), DENSITY_FILE),
+                  macro.session.vector(f"{spectrum}.frequency").real,
+                  macro.session.vector(f"{spectrum}.inoise_spectrum").real, xhigh_density)
 
     print(f"feedback_mohm = {feedback_ohm / 1e6:.4f}")
     print(f"feedback_xhigh_mohm = {xhigh_ohm / 1e6:.4f}")

@@ -1,14 +1,15 @@
 import sys
 
-from macro_deck import CHANNELS, TRIM_TEMP, TRIM_VDD, Macro, MeasurementError, environment, subcircuit_lines, trim_search
+from macro_deck import CHANNELS, Macro, MeasurementError, environment, subcircuit_lines
 from corner import error_percent
 
-MID_CODE = 16
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
 HOLD_CONDITIONS = ((0.0, 1.62), (85.0, 1.62), (0.0, 1.98), (85.0, 1.98))
 
 
 def probe_device():
-    """A bias nfet on vn with its source at VSS, whose threshold is printed at every step to show the draw is kept.
+    """A bias nfet on vn with its source at VSS, whose threshold is printed to show which draw was trimmed.
 
     Its bias does not move with the code, unlike a cascode's or a K device's, so only the draw could move it.
     """
@@ -24,16 +25,11 @@ def main(mode):
         raise MeasurementError("mode must be trim or hold")
     probe = probe_device()
     # KLU cuts the factor time of every operating point; the noise bench keeps the default solver
-    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 1", ".option klu"]
-    macro = Macro(f"field-sieve {mode} search", lines)
-
-    macro.condition(TRIM_TEMP, TRIM_VDD, MID_CODE)
-    for channel, corner in macro.corners().items():
-        print(f"mid_code_fc_hz_{channel} = {corner:.1f}")
-    print(f"probe_vth_v = {macro.probe(probe):.6f}")
-
-    code = trim_search(macro, lambda: print(f"probe_vth_v = {macro.probe(probe):.6f}"))
-    macro.set_code(code)
+    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 0", ".option klu"]
+    # the tester's code on the model of this draw, replayed here at 27 C and 1.8 V
+    macro = Macro(f"field-sieve {mode}", lines)
+    code = macro.code
+    macro.condition(TRIM_TEMP, TRIM_VDD, code)
     trimmed = macro.corners()
     print(f"trim_code = {code}")
     print(f"probe_vth_v = {macro.probe(probe):.6f}")

@@ -1,23 +1,36 @@
-* the production trim search, run before the deck's own control block. It leaves the circuit
-* at the row's temperature and supply, with the coefficient restored and the code found set.
+* the production trim, run before the deck's own control block: the model characterised from this
+* draw at 27 C and 1.8 V, the tester task run on it in Verilator, and its code set on the transistors.
+* It leaves the circuit at the row's temperature and supply, with the coefficient restored.
+* A bench that sets characterise_at_row before loading characterises at the row's own conditions.
+* Every other AC source of the deck must be off while it runs.
 
-* search stimulus, off outside the search
+* characterisation stimuli, off outside it
 itrim vref iin dc 0 ac 0
+ichar3p 0 out3p dc 0 ac 0
+ichar3n out3n 0 dc 0 ac 0
+ichar20p 0 out20p dc 0 ac 0
+ichar20n out20n 0 dc 0 ac 0
+ichar100p 0 out100p dc 0 ac 0
+ichar100n out100n 0 dc 0 ac 0
 
 .csparam trim_row_vdd = {vdd}
 
 .control
 set trim_row_temp = $temp
 set trim_row_vdd = $&trim_row_vdd
+set trim_char_temp = 27
+set trim_char_vdd = 1.8
+if $?characterise_at_row
+  set trim_char_temp = $trim_row_temp
+  set trim_char_vdd = $trim_row_vdd
+end
 
-* production conditions
-let trim_tcf = 1 + (-1.47e-3 - 5e-7*2000)*(27 - 25) + 2.7e-6*(27 - 25)^2
+let trim_tcf = 1 + (-1.47e-3 - 5e-7*2000)*($trim_char_temp - 25) + 2.7e-6*($trim_char_temp - 25)^2
 alterparam xhigh_tc = $&trim_tcf
-alterparam vdd = 1.8
+alterparam vdd = $trim_char_vdd
 alterparam code = 0
 reset
-option temp = 27
-alter itrim ac = 1
+option temp = $trim_char_temp
 
 * gmin stepping at once, with node damping. An undamped Newton step of kilovolts takes a
 * res_xhigh_po body far outside its range, where its expression overflows or lets the TIA
@@ -26,95 +39,105 @@ alter itrim ac = 1
 * started with uic.
 option noopiter nodedamping
 
-* state, kept in the constants plot because each sweep makes its own plot
-setplot const
-let trim_codes = vector(32)
-let trim_fc = vector(32)*0
-let trim_code = 0
-let trim_step = 0
-let trim_trial = 0
-let trim_count = 0
-let trim_low = 0
-let trim_high = 0
-let trim_first_hz = 0
-let trim_last_hz = 0
-let trim_failed = 0
+set numdgt = 12
+set trim_params = model_params.txt
+echo "# model parameters from the transistors, written by the production trim in benches/trim_search.spice" > $trim_params
+let temp_c = $trim_char_temp
+let vdd_v = $trim_char_vdd
+let fit_codes = 3
+print temp_c >> $trim_params
+print vdd_v >> $trim_params
+print fit_codes >> $trim_params
 
-* steps 0 to 4 try TRIM4 down to TRIM0, steps 5 and 6 read the code found and the next one up
-while trim_step < 7
-  if trim_step < 5
-    let trim_trial = trim_code + 2^(4 - trim_step)
-  else
-    let trim_trial = trim_code + trim_step - 5
+* the grid's points 0, 10, 30, 38 and 45 are 10 Hz, 100 Hz, 10 kHz, 63.1 kHz and 316 kHz
+let trim_index = 0
+foreach trim_code 0 16 31
+  foreach trim_bit 0 1 2 3 4
+    let trim_level = $trim_char_vdd*(floor($trim_code/2^$trim_bit) - 2*floor($trim_code/2^($trim_bit + 1)))
+    alter vtrim$trim_bit dc = $&trim_level
   end
 
-  if trim_trial < 32
-    if trim_fc[trim_trial] = 0
-      foreach trim_bit 0 1 2 3 4
-        let trim_level = 1.8*(floor(trim_trial/2^$trim_bit) - 2*floor(trim_trial/2^($trim_bit + 1)))
-        alter vtrim$trim_bit dc = $&trim_level
-      end
+  * TIA transimpedance, its second-order terms, and each section's passband gain
+  alter itrim ac = 1
+  ac dec 10 10 1meg
+  if abs(frequency[10] - 100) > 1e-6 | abs(frequency[45] - 316227.766) > 1
+    echo "trim failed: the characterisation grid missed its points"
+    quit 1
+  end
+  let trim_z = v(xdut.vtia) - v(vref)
+  let trim_r = real(trim_z[10])
+  let trim_w = 2*pi*real(frequency[45])
+  let trim_ratio = trim_r/trim_z[45]
+  let tia_r_ohm_{$&trim_index} = trim_r
+  let tia_a1_s_{$&trim_index} = imag(trim_ratio)/trim_w
+  let tia_a2_s2_{$&trim_index} = (1 - real(trim_ratio))/trim_w^2
+  let gain_3k_{$&trim_index} = real((v(out3p) - v(out3n))[10]/trim_z[10])
+  let gain_20k_{$&trim_index} = real((v(out20p) - v(out20n))[10]/trim_z[10])
+  let gain_100k_{$&trim_index} = real((v(out100p) - v(out100n))[10]/trim_z[10])
+  let trim_passband_db = 20*log10(abs(trim_r))
+  if trim_passband_db < 110 | trim_passband_db > 130
+    echo "trim failed: the TIA passes $&trim_passband_db dBOhm at code $trim_code, so its operating point is false"
+    quit 1
+  end
+  let code_{$&trim_index} = $trim_code
+  foreach trim_name code tia_r_ohm tia_a1_s tia_a2_s2 gain_3k gain_20k gain_100k
+    print {$trim_name}_{$&trim_index} >> $trim_params
+  end
+  alter itrim ac = 0
 
-      * both tones are the ends of a 1 kHz grid, since a lin sweep of two points gives one
-      ac lin 20 1000 20000
-      let trim_response = mag(v(out20p) - v(out20n))
-      let const.trim_low = trim_response[0]
-      let const.trim_high = trim_response[19]
-      let const.trim_first_hz = frequency[0]
-      let const.trim_last_hz = frequency[19]
-      setplot const
-
-      let trim_passband_db = 20*log10(trim_low)
-      let trim_ratio = trim_high/trim_low
-      if abs(trim_first_hz - 1e3) > 1e-6 | abs(trim_last_hz - 20e3) > 1e-6
-        echo "trim search failed: the two-tone sweep missed its tones"
-        let trim_failed = 1
-        break
-      end
-      if trim_passband_db < 110 | trim_passband_db > 130
-        echo "trim search failed: the 20 kHz channel passes $&trim_passband_db dBOhm at code $&trim_trial, so its operating point is false"
-        let trim_failed = 1
-        break
-      end
-      if trim_ratio <= 0 | trim_ratio >= 1 | trim_ratio^2*4e8 <= 1e6
-        echo "trim search failed: code $&trim_trial gives a tone ratio of $&trim_ratio, which no single pole gives"
-        let trim_failed = 1
-        break
-      end
-
-      * exact for one real pole, so it carries the 1 kHz tone's own loss
-      let trim_fc[trim_trial] = sqrt((1e6 - trim_ratio^2*4e8)/(trim_ratio^2 - 1))
-      let trim_count = trim_count + 1
-      let trim_corner = trim_fc[trim_trial]
-      echo "search step $&trim_count: code $&trim_trial, 20 kHz channel corner $&trim_corner Hz"
-
-      * a higher code must give a higher corner
-      let trim_order = (trim_codes - trim_trial)*(trim_fc - trim_corner)*(trim_fc gt 0)
-      if vecmin(trim_order) < 0
-        echo "trim search failed: code $&trim_trial reads out of the code's order, so one operating point is false"
-        let trim_failed = 1
-        break
-      end
+  * each section's output admittance: Gm at 10 Hz, then the node capacitance and the mirror pole
+  * from one point above the corner, for Y = Gm/(1 + j f/fm) + j 2 pi f C
+  foreach trim_side 3p 3n 20p 20n 100p 100n
+    alter ichar$trim_side ac = 1
+  end
+  ac dec 10 10 1meg
+  foreach trim_section 3 20 100
+    if $trim_section eq 3
+      let trim_point = 30
     end
+    if $trim_section eq 20
+      let trim_point = 38
+    end
+    if $trim_section eq 100
+      let trim_point = 45
+    end
+    let trim_y = 2/(v(out{$trim_section}p) - v(out{$trim_section}n))
+    let trim_gm = real(trim_y[0])
+    let trim_above = trim_y[trim_point]
+    let trim_fa = real(frequency[trim_point])
+    if trim_gm <= 0 | real(trim_above) >= trim_gm | real(trim_above) <= 0
+      echo "trim failed: the $trim_section kHz section's output admittance does not fit one transconductor with a mirror pole"
+      quit 1
+    end
+    let trim_x = sqrt(trim_gm/real(trim_above) - 1)
+    let gm_{$trim_section}k_{$&trim_index} = trim_gm
+    let mirror_hz_{$trim_section}k_{$&trim_index} = trim_fa/trim_x
+    let c_{$trim_section}k_{$&trim_index} = (imag(trim_above) + trim_gm*trim_x/(1 + trim_x^2))/(2*pi*trim_fa)
+  end
+  foreach trim_side 3p 3n 20p 20n 100p 100n
+    alter ichar$trim_side ac = 0
   end
 
-  if trim_step < 5
-    if trim_fc[trim_trial] <= 20e3
-      let trim_code = trim_trial
-    end
+  foreach trim_name gm_3k gm_20k gm_100k c_3k c_20k c_100k mirror_hz_3k mirror_hz_20k mirror_hz_100k
+    print {$trim_name}_{$&trim_index} >> $trim_params
   end
-  let trim_step = trim_step + 1
+  let trim_index = trim_index + 1
 end
 
-if trim_failed > 0
+* the tester task on the model; it prints its steps and writes the code it finds as a raw file
+shell $ROOT/build/model/tester +model_params=$trim_params +code_file=tester_code.raw
+if $shellstatus ne 0
+  echo "trim failed: the tester task did not run on the model"
   quit 1
 end
-
-* the nearer of the code found and the next one up, the lower on a tie
-if trim_code < 31
-  if abs(trim_fc[trim_code + 1] - 20e3) < abs(trim_fc[trim_code] - 20e3)
-    let trim_code = trim_code + 1
-  end
+setplot const
+let trim_code = -1
+load tester_code.raw
+let const.trim_code = tester_code
+setplot const
+if trim_code < 0 | trim_code > 31 | trim_code ne floor(trim_code)
+  echo "trim failed: the tester returned code $&trim_code"
+  quit 1
 end
 echo "trim_code = $&trim_code"
 

@@ -91,43 +91,6 @@ def first_order_corner(ratio, test_hz, reference_hz):
     return math.sqrt((reference_hz ** 2 - squared * test_hz ** 2) / (squared - 1.0))
 
 
-def nearer_code(candidates, target_hz):
-    """The (code, corner) pair whose corner lies nearer the target, lower code on a tie."""
-    if not candidates:
-        raise MeasurementError("no candidate codes")
-    for code, corner in candidates:
-        if not (math.isfinite(corner) and corner > 0):
-            raise MeasurementError(f"code {code} has no valid corner")
-    return min(candidates, key=lambda pair: (abs(pair[1] - target_hz), pair[0]))
-
-
-def search_code(corner_at, target_hz, bits=5):
-    """Binary search for the highest code whose corner is at or below the target, then the nearer neighbour.
-
-    corner_at(code) measures one code. A higher code must give a higher corner, and a reading
-    against that order fails the search.
-    """
-    corners = {}
-
-    def measured(code):
-        if code not in corners:
-            corners[code] = corner_at(code)
-            for other, corner in corners.items():
-                if (other - code) * (corner - corners[code]) < 0:
-                    raise MeasurementError(
-                        f"code {code} reads {corners[code]:.1f} Hz against {corner:.1f} Hz at code {other}, "
-                        "out of the code's order, so one operating point is false"
-                    )
-        return corners[code]
-
-    code = 0
-    for bit in reversed(range(bits)):
-        if measured(code | 1 << bit) <= target_hz:
-            code |= 1 << bit
-    candidates = [(candidate, measured(candidate)) for candidate in (code, code + 1) if candidate < 1 << bits]
-    return nearer_code(candidates, target_hz)[0]
-
-
 def error_percent(measured, target):
     if not (math.isfinite(measured) and math.isfinite(target) and target != 0):
         raise MeasurementError("error needs finite values and a non-zero target")

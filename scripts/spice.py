@@ -43,7 +43,7 @@ class SpiceError(MeasurementError):
 class Session:
     """A circuit loaded once; analyses, alters and resets run in the same process."""
 
-    def __init__(self, deck_path, log_path):
+    def __init__(self, deck_path, log_path, settings=()):
         name = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
         if not name:
             raise SpiceError("libngspice is not installed")
@@ -66,7 +66,7 @@ class Session:
             _BG_RUNNING(lambda running, ident, user: 0),
         )
         self._library.ngSpice_Init(*self._callbacks, None)
-        for setting in ("num_threads=1", "ng_nomodcheck", "ngbehavior=hsa", "norefvalue"):
+        for setting in ("num_threads=1", "ng_nomodcheck", "ngbehavior=hsa", "norefvalue", *settings):
             self.command(f"set {setting}")
         self.command(f"source {deck_path}")
         self.check("loading the deck")

@@ -9,8 +9,6 @@ from corner import (
     corner_frequency,
     error_percent,
     first_order_corner,
-    nearer_code,
-    search_code,
 )
 
 
@@ -98,64 +96,9 @@ def test_two_tone_estimate_refuses_impossible_ratio(ratio):
         first_order_corner(ratio, 20e3, 1e3)
 
 
-@pytest.mark.parametrize(
-    "candidates, expected",
-    [
-        ([(19, 19.6e3), (20, 20.3e3)], 20),
-        ([(20, 20.3e3), (19, 19.6e3)], 20),
-        ([(19, 19.8e3), (20, 20.5e3)], 19),
-        ([(20, 20.5e3), (19, 19.8e3)], 19),
-    ],
-)
-def test_nearer_code_in_both_orders(candidates, expected):
-    assert nearer_code(candidates, 20e3)[0] == expected
-
-
-def test_nearer_code_refuses_bad_corner():
-    with pytest.raises(MeasurementError):
-        nearer_code([(3, 20e3), (4, math.nan)], 20e3)
-    with pytest.raises(MeasurementError):
-        nearer_code([], 20e3)
-
-
 def test_error_percent_sign():
     assert error_percent(20.8e3, 20e3) == pytest.approx(4.0)
     assert error_percent(19.2e3, 20e3) == pytest.approx(-4.0)
-
-
-def linear_corners(offset_code):
-    return lambda code: 20e3 * (1.0 + 0.03 * (code - offset_code))
-
-
-@pytest.mark.parametrize("offset_code, expected", [(19.0, 19), (19.4, 19), (19.6, 20), (0.0, 0), (31.0, 31), (-3.0, 0), (35.0, 31)])
-def test_search_finds_nearest_code(offset_code, expected):
-    assert search_code(linear_corners(offset_code), 20e3) == expected
-
-
-def test_search_takes_five_steps_and_one_neighbour():
-    asked = []
-
-    def corner_at(code):
-        asked.append(code)
-        return linear_corners(12.7)(code)
-
-    assert search_code(corner_at, 20e3) == 13
-    assert asked[:5] == [16, 8, 12, 14, 13]
-    assert len(asked) == 5
-
-
-def test_search_refuses_a_failed_measurement():
-    with pytest.raises(MeasurementError):
-        search_code(lambda code: math.nan, 20e3)
-
-
-@pytest.mark.parametrize("false_code", [28, 24, 30])
-def test_search_refuses_a_reading_out_of_order(false_code):
-    def corner_at(code):
-        return 3.4e3 if code == false_code else linear_corners(29.5)(code)
-
-    with pytest.raises(MeasurementError):
-        search_code(corner_at, 20e3)
 
 
 @pytest.mark.parametrize("magnitude", [1.02e6, 0.87e6, 1.15e6])
