@@ -21,6 +21,17 @@ XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
 XHIGH_TC2 = 2.7e-6
 
 
+def check_build(binary, folders=("model", "tester")):
+    """A binary that make builds from the SystemVerilog sources, no older than any of them."""
+    if not os.path.isfile(binary):
+        raise MeasurementError(f"{binary} is missing; make model builds it")
+    built = os.path.getmtime(binary)
+    for folder in folders:
+        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
+            if name.endswith(".sv") and os.path.getmtime(os.path.join(ROOT, folder, name)) > built:
+                raise MeasurementError(f"{folder}/{name} is newer than {binary}; make model rebuilds it")
+
+
 def xhigh_scale(temp):
     return 1 + XHIGH_TC1 * (temp - 25) + XHIGH_TC2 * (temp - 25) ** 2
 

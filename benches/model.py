@@ -4,27 +4,15 @@ import re
 import subprocess
 import sys
 
-from macro_deck import CHANNELS, ROOT, Macro, MeasurementError, environment
+from macro_deck import CHANNELS, ROOT, Macro, MeasurementError, check_build, environment
 from corner import error_percent
 from noise import BOLTZMANN, feedback_xhigh_resistors
 
 MODEL_BENCH = os.path.join(ROOT, "build", "model", "model_bench")
-MODEL_SOURCES = ("model", "tester")
 PARAMS = "model_params.txt"
 NOISE_HZ = 1e3
 SUPPLY_HZ = 10e3
 CORNER_LINE = re.compile(r"^model corner: code (\d+) channel (\d) running (\S+) Hz analytic (\S+) Hz$", re.MULTILINE)
-
-
-def check_build():
-    """The model bench binary, built by make from the sources as they stand."""
-    if not os.path.isfile(MODEL_BENCH):
-        raise MeasurementError(f"{MODEL_BENCH} is missing; make model builds it")
-    built = os.path.getmtime(MODEL_BENCH)
-    for folder in MODEL_SOURCES:
-        for name in os.listdir(os.path.join(ROOT, folder)):
-            if name.endswith(".sv") and os.path.getmtime(os.path.join(ROOT, folder, name)) > built:
-                raise MeasurementError(f"{folder}/{name} is newer than {MODEL_BENCH}; make model rebuilds it")
 
 
 def density_at(macro, output, frequency_hz):
@@ -85,7 +73,7 @@ def model_corners(codes):
 
 
 def main():
-    check_build()
+    check_build(MODEL_BENCH)
     resistors = feedback_xhigh_resistors(environment("SIGNOFF_NETLIST"))
     lines = ["vdd vdd 0 dc {vdd} ac 0", "isensor vref iin dc 0 ac 0"]
     for index, geometry in enumerate(resistors):

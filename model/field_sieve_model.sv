@@ -29,7 +29,7 @@ module field_sieve_model (
   bit  has_supply = 1'b0;
   int  noise_count = 0;
   int  supply_count = 0;
-  bit  loaded = 1'b0;
+  int  generation = 0;
   int  seed = 1;
 
   // at the present code
@@ -104,28 +104,61 @@ module field_sieve_model (
     $fatal(1, "model parameters: unknown figure '%s'", name);
   endtask
 
+  // least-squares quadratic in the code through the fit codes, exact through three:
+  // the normal equations [s0 s1 s2; s1 s2 s3; s2 s3 s4] c = t solved by Cramer's rule
   function automatic real fitted(input figure_e kind, input int channel, input real code);
-    real codes [FIT_MAX];
-    real values [FIT_MAX];
-    for (int index = 0; index < FIT_MAX; index++) begin
-      codes[index] = figure[CODE][index];
-      values[index] = figure[kind][FIT_MAX * channel + index];
+    real s0, s1, s2, s3, s4, t0, t1, t2, x, y, det, c0, c1, c2;
+    s0 = 0.0;
+    s1 = 0.0;
+    s2 = 0.0;
+    s3 = 0.0;
+    s4 = 0.0;
+    t0 = 0.0;
+    t1 = 0.0;
+    t2 = 0.0;
+    for (int index = 0; index < fit_count; index++) begin
+      x = figure[CODE][index];
+      y = figure[kind][FIT_MAX * channel + index];
+      s0 += 1.0;
+      s1 += x;
+      s2 += x * x;
+      s3 += x * x * x;
+      s4 += x * x * x * x;
+      t0 += y;
+      t1 += y * x;
+      t2 += y * x * x;
     end
-    return quadratic_at(fit_count, codes, values, code);
+    det = s0 * (s2 * s4 - s3 * s3) - s1 * (s1 * s4 - s3 * s2) + s2 * (s1 * s3 - s2 * s2);
+    c0 = (t0 * (s2 * s4 - s3 * s3) - s1 * (t1 * s4 - s3 * t2) + s2 * (t1 * s3 - s2 * t2)) / det;
+    c1 = (s0 * (t1 * s4 - t2 * s3) - t0 * (s1 * s4 - s3 * s2) + s2 * (s1 * t2 - t1 * s2)) / det;
+    c2 = (s0 * (s2 * t2 - s3 * t1) - s1 * (s1 * t2 - s2 * t1) + t0 * (s1 * s3 - s2 * s2)) / det;
+    return c0 + c1 * code + c2 * code * code;
   endfunction
 
-  initial begin
-    string path, line, name;
-    int file, fields;
+  // one standard normal draw, Box-Muller on the seeded $random
+  function automatic real gaussian();
+    real u1, u2;
+    u1 = (real'($random(seed)) + 2147483648.5) / 4294967296.0;
+    u2 = (real'($random(seed)) + 2147483648.5) / 4294967296.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+  endfunction
+
+  // a characterisation, read whole; a bench may load another part's in its place
+  task automatic load(input string path);
+    string line, name;
+    int file;
     real value;
-    void'($value$plusargs("seed=%d", seed));
-    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
+    fit_count = 0;
+    noise_count = 0;
+    supply_count = 0;
+    for (int kind = 0; kind < FIGURES; kind++)
+      for (int slot = 0; slot < CHANNELS * FIT_MAX; slot++) seen[kind][slot] = 1'b0;
+
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
     while ($fgets(line, file) > 0) begin
       if (line.len() > 1 && line[0] != "#") begin
-        fields = $sscanf(line, "%s = %f", name, value);
-        if (fields != 2) $fatal(1, "model parameters: cannot read the line '%s'", line);
+        if ($sscanf(line, "%s = %f", name, value) != 2) $fatal(1, "model parameters: cannot read the line '%s'", line);
         store(name, value);
       end
     end
@@ -137,16 +170,23 @@ module field_sieve_model (
         for (int index = 0; index < fit_count; index++)
           if (!seen[kind][FIT_MAX * channel + index])
             $fatal(1, "model parameters: no %s for channel %s at fit %0d", figure_name(figure_e'(kind)), channel_name(channel), index);
+
     // noise and supply gains come together or not at all; the tester needs neither
     if (noise_count != 0 && noise_count != CHANNELS + 1) $fatal(1, "model parameters: %0d of the %0d noise densities", noise_count, CHANNELS + 1);
     if (supply_count != 0 && supply_count != CHANNELS) $fatal(1, "model parameters: %0d of the %0d supply gains", supply_count, CHANNELS);
     has_noise = noise_count != 0;
     has_supply = supply_count != 0;
-    loaded = 1'b1;
+    generation++;
+  endtask
+
+  initial begin
+    string path;
+    void'($value$plusargs("seed=%d", seed));
+    if ($value$plusargs("model_params=%s", path)) load(path);
   end
 
-  always @(trim or loaded)
-    if (loaded) begin
+  always @(trim or generation)
+    if (generation > 0) begin
       r_ohm = fitted(TIA_R, 0, real'(trim));
       tia_a1_s = fitted(TIA_A1, 0, real'(trim));
       tia_a2_s2 = fitted(TIA_A2, 0, real'(trim));
@@ -166,9 +206,9 @@ module field_sieve_model (
   always @(posedge clk) begin
     if (noise_on && !has_noise) $fatal(1, "model: noise asked for, but the parameters hold no noise densities");
     if (vdd_ripple != 0.0 && !has_supply) $fatal(1, "model: supply ripple applied, but the parameters hold no supply gains");
-    tia_noise <= noise_on ? $sqrt(noise_tia_a2_hz * SAMPLE_HZ / 2.0) * gaussian(seed) : 0.0;
+    tia_noise <= noise_on ? $sqrt(noise_tia_a2_hz * SAMPLE_HZ / 2.0) * gaussian() : 0.0;
     for (int channel = 0; channel < CHANNELS; channel++)
-      section_noise[channel] <= noise_on ? $sqrt(noise_section_v2_hz[channel] * SAMPLE_HZ / 2.0) * gaussian(seed) : 0.0;
+      section_noise[channel] <= noise_on ? $sqrt(noise_section_v2_hz[channel] * SAMPLE_HZ / 2.0) * gaussian() : 0.0;
   end
 
   real vtia;

@@ -71,6 +71,7 @@ module model_bench;
     end
 
     @(negedge clk);
+    if (cos_copy.generation == 0) $fatal(1, "model bench: no +model_params=FILE");
     foreach (codes[index]) begin
       trim = 5'(codes[index]);
       @(negedge clk);

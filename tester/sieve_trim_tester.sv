@@ -63,6 +63,7 @@ module sieve_trim_tester #(
     trim <= code;
     tone_amplitude(REFERENCE_HZ, reference);
     tone_amplitude(TEST_HZ, test);
+    if (aborted) return;
     ratio = test / reference;
     if (ratio >= 1.0) corner = 1.0e30;
     else if (ratio * TEST_HZ <= REFERENCE_HZ) corner = 0.0;

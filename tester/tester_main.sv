@@ -29,6 +29,7 @@ module tester_main;
     if (!$value$plusargs("code_file=%s", code_file)) $fatal(1, "tester: no +code_file=FILE");
 
     repeat (4) @(negedge clk);
+    if (model.generation == 0) $fatal(1, "tester: no +model_params=FILE");
     rst_n = 1'b1;
     start = 1'b1;
     for (int n = 0; n < SAMPLE_LIMIT && done !== 1'b1; n++) @(negedge clk);

@@ -1,0 +1,133 @@
+`timescale 1ns / 1ps
+
+module records_bench;
+  import sieve_model_pkg::*;
+
+  // Lorentzian sensor current S(f) = S0 / (1 + (f/fL)^2) of 12.5 nA rms. Its corner between the 3 kHz
+  // and 20 kHz sections gives each channel its own share, and S0 lies five decades above the input noise.
+  localparam real S0_A2_HZ = 1.0e-20;
+  localparam real LORENTZIAN_HZ = 1.0e4;
+  localparam real TARGET_HZ = 2.0e4;
+  localparam real HALF_PERIOD_NS = 0.5e9 * SAMPLE_S;
+  localparam int POINTS_PER_DECADE = 100;
+  localparam real GRID_LOW_HZ = 0.1;
+
+  logic clk = 1'b0;
+  logic [4:0] trim = 5'd0;
+  real iin = 0.0;
+  logic noise_on = 1'b1;
+  real out3, out20, out100;
+
+  field_sieve_model dut (
+    .clk(clk), .trim(trim), .iin(iin), .vdd_ripple(0.0), .noise_on(noise_on),
+    .out3(out3), .out20(out20), .out100(out100)
+  );
+
+  string record_path, response_path, params_path;
+  int samples, keep, source_seed, model_seed;
+  int record, response;
+  longint unsigned source_state;
+
+  // SplitMix64 rather than $random, whose seeded sequence in pairs through Box-Muller gives a
+  // biased and coloured normal draw (0.62 of the mean density below 1 kHz at 4 MHz)
+  function automatic longint unsigned next_word(inout longint unsigned state);
+    longint unsigned mixed;
+    state += 64'h9E3779B97F4A7C15;
+    mixed = state;
+    mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
+    mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
+    return mixed ^ (mixed >> 31);
+  endfunction
+
+  function automatic real uniform(inout longint unsigned state);
+    return (real'(next_word(state) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal(inout longint unsigned state);
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform(state)));
+    return radius * $cos(2.0 * PI * uniform(state));
+  endfunction
+
+  // the code whose 20 kHz corner on the model lies nearest 20 kHz
+  task automatic trim_nearest();
+    real corner, error, best_error;
+    int best;
+    best_error = 1.0e30;
+    best = 0;
+    for (int code = 0; code < 32; code++) begin
+      trim = 5'(code);
+      #1;
+      corner = dut.corner_hz(1);
+      error = corner > TARGET_HZ ? corner - TARGET_HZ : TARGET_HZ - corner;
+      if (error < best_error) begin
+        best_error = error;
+        best = code;
+      end
+    end
+    trim = 5'(best);
+    #1;
+  endtask
+
+  task automatic write_response();
+    real hz;
+    $fwrite(response, "frequency response_3k response_20k response_100k noise_3k noise_20k noise_100k\n");
+    for (int point = 0; GRID_LOW_HZ * 10.0 ** (real'(point) / POINTS_PER_DECADE) < SAMPLE_HZ / 2.0; point++) begin
+      hz = GRID_LOW_HZ * 10.0 ** (real'(point) / POINTS_PER_DECADE);
+      $fwrite(response, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", hz, dut.response_sq(0, hz), dut.response_sq(1, hz),
+              dut.response_sq(2, hz), dut.noise_psd(0, hz), dut.noise_psd(1, hz), dut.noise_psd(2, hz));
+    end
+    // the Nyquist frequency closes the grid, so the prediction's band is covered
+    hz = SAMPLE_HZ / 2.0;
+    $fwrite(response, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", hz, dut.response_sq(0, hz), dut.response_sq(1, hz),
+            dut.response_sq(2, hz), dut.noise_psd(0, hz), dut.noise_psd(1, hz), dut.noise_psd(2, hz));
+  endtask
+
+  initial begin
+    real sigma, decay, spread, current;
+    if (!$value$plusargs("record=%s", record_path)) $fatal(1, "records bench: no +record=FILE");
+    if (!$value$plusargs("response=%s", response_path)) $fatal(1, "records bench: no +response=FILE");
+    if (!$value$plusargs("samples=%d", samples) || samples < 1) $fatal(1, "records bench: no +samples=N");
+    if (!$value$plusargs("keep=%d", keep) || keep < 1) $fatal(1, "records bench: no +keep=N");
+    if (!$value$plusargs("source_seed=%d", source_seed)) $fatal(1, "records bench: no +source_seed=N");
+    void'($value$plusargs("model_params=%s", params_path));
+    model_seed = 1;
+    void'($value$plusargs("seed=%d", model_seed));
+
+    #1;
+    trim_nearest();
+
+    response = $fopen(response_path, "w");
+    if (response == 0) $fatal(1, "records bench: cannot write %s", response_path);
+    write_response();
+    $fclose(response);
+
+    record = $fopen(record_path, "w");
+    if (record == 0) $fatal(1, "records bench: cannot write %s", record_path);
+    $fwrite(record, "# model_params %s\n# trim_code %0d\n", params_path, trim);
+    $fwrite(record, "# corner_3k_hz %.6e\n# corner_20k_hz %.6e\n# corner_100k_hz %.6e\n",
+            dut.corner_hz(0), dut.corner_hz(1), dut.corner_hz(2));
+    $fwrite(record, "# s0_a2_hz %.6e\n# lorentzian_hz %.6e\n# sample_hz %.6e\n# kept_every %0d\n",
+            S0_A2_HZ, LORENTZIAN_HZ, SAMPLE_HZ, keep);
+    $fwrite(record, "# samples %0d\n# source_seed %0d\n# model_seed %0d\n# noise_on %0d\n",
+            samples, source_seed, model_seed, noise_on);
+    $fwrite(record, "time out3 out20 out100\n");
+
+    // exact first-order update at fL, started from its stationary spread
+    sigma = $sqrt(S0_A2_HZ * PI * LORENTZIAN_HZ / 2.0);
+    decay = $exp(-2.0 * PI * LORENTZIAN_HZ * SAMPLE_S);
+    spread = sigma * $sqrt(1.0 - decay * decay);
+    source_state = longint'(source_seed);
+    current = sigma * normal(source_state);
+
+    for (int sample = 0; sample < samples; sample++) begin
+      iin = current;
+      #(HALF_PERIOD_NS) clk = 1'b1;
+      #(HALF_PERIOD_NS) clk = 1'b0;
+      if (sample % keep == 0) $fwrite(record, "%.9e %.6e %.6e %.6e\n", sample * SAMPLE_S, out3, out20, out100);
+      current = decay * current + spread * normal(source_state);
+    end
+    $fclose(record);
+    $finish;
+  end
+endmodule
