@@ -37,7 +37,8 @@ echo "gain_dbohm = $&gain3"
 echo "gain_dbohm = $&gain20"
 echo "gain_dbohm = $&gain100"
 
-* node capacitance well above each corner, where the load OTA's conductance is small beside it
+* each output node's total capacitance as the model takes it: Gm at 10 Hz, then C and the mirror
+* pole from one point above the corner, for Y = Gm/(1 + j f/fm) + j 2 pi f C
 alter isensor ac = 0
 alter iprobe3p ac = 1
 alter iprobe3n ac = 1
@@ -45,12 +46,23 @@ alter iprobe20p ac = 1
 alter iprobe20n ac = 1
 alter iprobe100p ac = 1
 alter iprobe100n ac = 1
-ac lin 1 1meg 1meg
-let node3 = 1e12*imag(2/(v(out3p) - v(out3n)))/(2*pi*1meg)
-let node20 = 1e12*imag(2/(v(out20p) - v(out20n)))/(2*pi*1meg)
-let node100 = 1e12*imag(2/(v(out100p) - v(out100n)))/(2*pi*1meg)
-echo "node_pf_3k = $&node3"
-echo "node_pf_20k = $&node20"
-echo "node_pf_100k = $&node100"
+ac dec 10 10 1meg
+foreach section 3 20 100
+  if $section eq 3
+    let point = 30
+  end
+  if $section eq 20
+    let point = 38
+  end
+  if $section eq 100
+    let point = 45
+  end
+  let admittance = 2/(v(out{$section}p) - v(out{$section}n))
+  let gm = real(admittance[0])
+  let above = admittance[point]
+  let ratio = sqrt(gm/real(above) - 1)
+  let node = 1e12*(imag(above) + gm*ratio/(1 + ratio^2))/(2*pi*real(frequency[point]))
+  echo "node_pf_{$section}k = $&node"
+end
 .endc
 .end
