@@ -9,11 +9,11 @@ main: deps
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/sieve_*.py))
 
-check: test layout model
+check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: deps
+test: deps model
 	$(PYTHON) -m pytest -q tests
 
 layout: $(LAYOUTS)

@@ -49,7 +49,7 @@ print temp_c >> $trim_params
 print vdd_v >> $trim_params
 print fit_codes >> $trim_params
 
-* the grid's points 0, 10, 30, 38 and 45 are 10 Hz, 100 Hz, 10 kHz, 63.1 kHz and 316 kHz
+* the grid's points 0, 30, 38 and 45 are 10 Hz, 10 kHz, 63.1 kHz and 316 kHz
 let trim_index = 0
 foreach trim_code 0 16 31
   foreach trim_bit 0 1 2 3 4
@@ -60,20 +60,20 @@ foreach trim_code 0 16 31
   * TIA transimpedance, its second-order terms, and each section's passband gain
   alter itrim ac = 1
   ac dec 10 10 1meg
-  if abs(frequency[10] - 100) > 1e-6 | abs(frequency[45] - 316227.766) > 1
+  if abs(frequency[0] - 10) > 1e-6 | abs(frequency[45] - 316227.766) > 1
     echo "trim failed: the characterisation grid missed its points"
     quit 1
   end
   let trim_z = v(xdut.vtia) - v(vref)
-  let trim_r = real(trim_z[10])
+  let trim_r = real(trim_z[0])
   let trim_w = 2*pi*real(frequency[45])
   let trim_ratio = trim_r/trim_z[45]
   let tia_r_ohm_{$&trim_index} = trim_r
   let tia_a1_s_{$&trim_index} = imag(trim_ratio)/trim_w
   let tia_a2_s2_{$&trim_index} = (1 - real(trim_ratio))/trim_w^2
-  let gain_3k_{$&trim_index} = real((v(out3p) - v(out3n))[10]/trim_z[10])
-  let gain_20k_{$&trim_index} = real((v(out20p) - v(out20n))[10]/trim_z[10])
-  let gain_100k_{$&trim_index} = real((v(out100p) - v(out100n))[10]/trim_z[10])
+  let gain_3k_{$&trim_index} = real((v(out3p) - v(out3n))[0]/trim_z[0])
+  let gain_20k_{$&trim_index} = real((v(out20p) - v(out20n))[0]/trim_z[0])
+  let gain_100k_{$&trim_index} = real((v(out100p) - v(out100n))[0]/trim_z[0])
   let trim_passband_db = 20*log10(abs(trim_r))
   if trim_passband_db < 110 | trim_passband_db > 130
     echo "trim failed: the TIA passes $&trim_passband_db dBOhm at code $trim_code, so its operating point is false"
@@ -105,7 +105,7 @@ foreach trim_code 0 16 31
     let trim_gm = real(trim_y[0])
     let trim_above = trim_y[trim_point]
     let trim_fa = real(frequency[trim_point])
-    if trim_gm <= 0 | real(trim_above) >= trim_gm | real(trim_above) <= 0
+    if trim_gm <= 0 | real(trim_above) <= 0 | real(trim_above) > trim_gm*(1 - 1e-6)
       echo "trim failed: the $trim_section kHz section's output admittance does not fit one transconductor with a mirror pole"
       quit 1
     end
