@@ -6,8 +6,12 @@ field-sieve distortion at 1 kHz and 0.2 uApp
 * gmin stepping with node damping, as in the trim search, for a true operating point
 .option noopiter nodedamping
 
+* peak input current, the row's 0.2 uApp unless a sweep sets it
+.param amplitude = 0.1u
+.csparam tone_peak = {amplitude}
+
 vdd vdd 0 {vdd}
-isensor vref iin dc 0 sin(0 0.1u 1k)
+isensor vref iin dc 0 sin(0 {amplitude} 1k)
 
 .control
 save out3p out3n out20p out20n out100p out100n
@@ -18,5 +22,7 @@ let d100 = v(out100p) - v(out100n)
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat d3 d20 d100
+let amplitude_uapp = 2e6*tone_peak
+echo "amplitude_uapp = $&amplitude_uapp"
 .endc
 .end

@@ -135,13 +135,7 @@ module field_sieve_model (
     return c0 + c1 * code + c2 * code * code;
   endfunction
 
-  // one standard normal draw, Box-Muller on the seeded $random
-  function automatic real gaussian();
-    real u1, u2;
-    u1 = (real'($random(seed)) + 2147483648.5) / 4294967296.0;
-    u2 = (real'($random(seed)) + 2147483648.5) / 4294967296.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
-  endfunction
+  longint unsigned noise_state;
 
   // a characterisation, read whole; a bench may load another part's in its place
   task automatic load(input string path);
@@ -182,6 +176,7 @@ module field_sieve_model (
   initial begin
     string path;
     void'($value$plusargs("seed=%d", seed));
+    noise_state = longint'(seed);
     if ($value$plusargs("model_params=%s", path)) load(path);
   end
 
@@ -203,12 +198,21 @@ module field_sieve_model (
   real section_noise [CHANNELS];
   initial for (int channel = 0; channel < CHANNELS; channel++) section_noise[channel] = 0.0;
 
-  always @(posedge clk) begin
+  always @(posedge clk) begin : noise_and_checks
+    real draw;
     if (noise_on && !has_noise) $fatal(1, "model: noise asked for, but the parameters hold no noise densities");
     if (vdd_ripple != 0.0 && !has_supply) $fatal(1, "model: supply ripple applied, but the parameters hold no supply gains");
-    tia_noise <= noise_on ? $sqrt(noise_tia_a2_hz * SAMPLE_HZ / 2.0) * gaussian() : 0.0;
-    for (int channel = 0; channel < CHANNELS; channel++)
-      section_noise[channel] <= noise_on ? $sqrt(noise_section_v2_hz[channel] * SAMPLE_HZ / 2.0) * gaussian() : 0.0;
+    if (noise_on) begin
+      normal_draw(noise_state, draw);
+      tia_noise <= $sqrt(noise_tia_a2_hz * SAMPLE_HZ / 2.0) * draw;
+      for (int channel = 0; channel < CHANNELS; channel++) begin
+        normal_draw(noise_state, draw);
+        section_noise[channel] <= $sqrt(noise_section_v2_hz[channel] * SAMPLE_HZ / 2.0) * draw;
+      end
+    end else begin
+      tia_noise <= 0.0;
+      for (int channel = 0; channel < CHANNELS; channel++) section_noise[channel] <= 0.0;
+    end
   end
 
   real vtia;

@@ -4,7 +4,8 @@ module records_bench;
   import sieve_model_pkg::*;
 
   // Lorentzian sensor current S(f) = S0 / (1 + (f/fL)^2) of 12.5 nA rms. Its corner between the 3 kHz
-  // and 20 kHz sections gives each channel its own share, and S0 lies five decades above the input noise.
+  // and 20 kHz sections gives each channel its own share, and S0 lies four decades above the noise of
+  // every section referred to the input.
   localparam real S0_A2_HZ = 1.0e-20;
   localparam real LORENTZIAN_HZ = 1.0e4;
   localparam real TARGET_HZ = 2.0e4;
@@ -27,27 +28,6 @@ module records_bench;
   int samples, keep, source_seed, model_seed;
   int record, response;
   longint unsigned source_state;
-
-  // SplitMix64 rather than $random, whose seeded sequence in pairs through Box-Muller gives a
-  // biased and coloured normal draw (0.62 of the mean density below 1 kHz at 4 MHz)
-  function automatic longint unsigned next_word(inout longint unsigned state);
-    longint unsigned mixed;
-    state += 64'h9E3779B97F4A7C15;
-    mixed = state;
-    mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
-    mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
-    return mixed ^ (mixed >> 31);
-  endfunction
-
-  function automatic real uniform(inout longint unsigned state);
-    return (real'(next_word(state) >> 11) + 0.5) / 9007199254740992.0;
-  endfunction
-
-  function automatic real normal(inout longint unsigned state);
-    real radius;
-    radius = $sqrt(-2.0 * $ln(uniform(state)));
-    return radius * $cos(2.0 * PI * uniform(state));
-  endfunction
 
   // the code whose 20 kHz corner on the model lies nearest 20 kHz
   task automatic trim_nearest();
@@ -84,7 +64,7 @@ module records_bench;
   endtask
 
   initial begin
-    real sigma, decay, spread, current;
+    real sigma, decay, spread, current, draw;
     if (!$value$plusargs("record=%s", record_path)) $fatal(1, "records bench: no +record=FILE");
     if (!$value$plusargs("response=%s", response_path)) $fatal(1, "records bench: no +response=FILE");
     if (!$value$plusargs("samples=%d", samples) || samples < 1) $fatal(1, "records bench: no +samples=N");
@@ -118,14 +98,16 @@ module records_bench;
     decay = $exp(-2.0 * PI * LORENTZIAN_HZ * SAMPLE_S);
     spread = sigma * $sqrt(1.0 - decay * decay);
     source_state = longint'(source_seed);
-    current = sigma * normal(source_state);
+    normal_draw(source_state, draw);
+    current = sigma * draw;
 
     for (int sample = 0; sample < samples; sample++) begin
       iin = current;
       #(HALF_PERIOD_NS) clk = 1'b1;
       #(HALF_PERIOD_NS) clk = 1'b0;
       if (sample % keep == 0) $fwrite(record, "%.9e %.6e %.6e %.6e\n", sample * SAMPLE_S, out3, out20, out100);
-      current = decay * current + spread * normal(source_state);
+      normal_draw(source_state, draw);
+      current = decay * current + spread * draw;
     end
     $fclose(record);
     $finish;
