@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 .PHONY: main check test layout model plots deps clean
 
-main: deps
+main: deps layout model
 	signoff sim signoff/fieldsieve.toml chain --corner tt --out build/main
 	@grep -E "section|z1k" build/main/spec/chain/tt/post.log
 

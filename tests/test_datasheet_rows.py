@@ -1,7 +1,7 @@
 import pytest
 
 from corner import MeasurementError
-from datasheet_rows import read_values, table, worst
+from datasheet_rows import BEGIN, END, read_values, table, worst, write_block
 
 TWO_SIDED = {"name": "gain", "min": 118.0, "max": 122.0}
 UPPER = {"name": "thd", "max": 3.0}
@@ -58,3 +58,18 @@ def test_a_row_named_at_fewer_corners_says_so():
     limits = {"spec": [{"name": "idd", "max": 150.0, "unit": "uA", "corners": ["tt"]}]}
     text = table(limits, {"idd": {"tt": [60.5]}}, "a run")
     assert "60.5" in text and text.count("not specified") == 2
+
+
+def test_the_block_between_the_markers_is_replaced(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    path.write_text(f"Head\n\n{BEGIN}\n\nold table\n\n{END}\n\nTail\n")
+    write_block(path, "new table\n")
+    text = path.read_text()
+    assert "old table" not in text and "new table" in text and text.startswith("Head") and text.endswith("Tail\n")
+
+
+def test_a_document_without_markers_fails(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    path.write_text("Head\n")
+    with pytest.raises(MeasurementError):
+        write_block(path, "new table\n")
