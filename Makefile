@@ -19,7 +19,7 @@ test: deps model
 layout: $(LAYOUTS)
 
 MODEL_SOURCES := model/sieve_model_pkg.sv model/sieve_pole_pair.sv model/sieve_tia_model.sv \
-  model/sieve_section_model.sv model/field_sieve_model.sv
+  model/sieve_section_model.sv model/sieve_noise_source.sv model/field_sieve_model.sv
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL
 
 model: build/model/tester build/model/model_bench build/model/tester_bench build/model/tester_bench.vvp

@@ -1,8 +1,11 @@
+import itertools
 import math
 import os
 import re
 import subprocess
 import sys
+
+import numpy as np
 
 from macro_deck import CHANNELS, ROOT, Macro, MeasurementError, check_build, environment
 from corner import error_percent
@@ -10,42 +13,79 @@ from noise import BOLTZMANN, feedback_xhigh_resistors
 
 MODEL_BENCH = os.path.join(ROOT, "build", "model", "model_bench")
 PARAMS = "model_params.txt"
-NOISE_HZ = 1e3
+# the noise grid and its band, and the band the densities are fitted over
+NOISE_POINTS = 10
+NOISE_BAND = (1.0, 1e6)
+FIT_BAND = (3.0, 400e3)
 SUPPLY_HZ = 10e3
 CORNER_LINE = re.compile(r"^model corner: code (\d+) channel (\d) running (\S+) Hz analytic (\S+) Hz$", re.MULTILINE)
+NOISE_LINE = re.compile(r"^model noise: code (\d+) channel (\d) rms (\S+) V$", re.MULTILINE)
 
 
-def density_at(macro, output, frequency_hz):
-    """Input-referred noise density in A/sqrt(Hz) at one frequency, for an output as ngspice names it."""
-    plot = macro.session.run(f"noise {output} isensor dec 1 {frequency_hz!r} {10 * frequency_hz!r}")
+def noise_sweep(macro, output):
+    """Input-referred density in A/sqrt(Hz) on the noise grid, and the output's rms over the grid's band."""
+    plot = macro.session.run(f"noise {output} isensor dec {NOISE_POINTS} {NOISE_BAND[0]!r} {NOISE_BAND[1]!r}")
     found = re.fullmatch(r"noise(\d+)", plot)
     if not found:
         raise MeasurementError(f"the noise analysis left plot {plot}")
     spectrum = f"noise{int(found.group(1)) - 1}"
-    if abs(macro.session.vector(f"{spectrum}.frequency").real[0] - frequency_hz) > 1e-6 * frequency_hz:
-        raise MeasurementError("the noise analysis missed its frequency")
-    return float(macro.session.vector(f"{spectrum}.inoise_spectrum").real[0])
+    frequency = macro.session.vector(f"{spectrum}.frequency").real
+    density = macro.session.vector(f"{spectrum}.inoise_spectrum").real
+    if frequency.size != density.size or frequency[0] > FIT_BAND[0] or frequency[-1] < FIT_BAND[1]:
+        raise MeasurementError("the noise grid does not cover the fit band")
+    return frequency, density, macro.session.scalar(f"{plot}.onoise_total")
+
+
+def fit_density(frequency, power, scale):
+    """white + flicker/f + rise f^2, none below zero, fitted to power over the fit band by least squares
+    relative to scale, the channel's whole input-referred power at each point."""
+    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    if np.count_nonzero(band) < 10 or np.any(scale[band] <= 0):
+        raise MeasurementError("the noise grid gives too few points to fit")
+    basis = np.column_stack([np.ones(np.count_nonzero(band)), 1.0 / frequency[band], frequency[band] ** 2])
+    weighted = basis / scale[band, None]
+    target = power[band] / scale[band]
+    best, best_residual = None, math.inf
+    # every subset of the three terms, so that the best fit with no term below zero is found
+    for subset in itertools.product((False, True), repeat=3):
+        if not any(subset):
+            continue
+        columns = np.array(subset)
+        found, *_ = np.linalg.lstsq(weighted[:, columns], target, rcond=None)
+        if np.any(found < 0):
+            continue
+        residual = float(np.sum((weighted[:, columns] @ found - target) ** 2))
+        if residual < best_residual:
+            best = np.zeros(3)
+            best[columns] = found
+            best_residual = residual
+    if best is None:
+        raise MeasurementError("the noise density fits no sum of white, flicker and rise terms")
+    return best
 
 
 def characterise_noise_and_supply(macro, resistor_count):
-    """Noise densities and supply gains at the tester's code, as lines of the model's parameters."""
+    """Noise figures and supply gains at the tester's code, as lines of the model's parameters, and each
+    channel's output noise over the noise band on the transistors."""
     macro.session.run("op")
     xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(resistor_count))
     feedback_ohm = macro.session.scalar("v(feedback_copy)") / 1e-6
     # the xhigh_po bodies are silent in ngspice, so their 4kT/R is added through Rf by hand
     xhigh_a2_hz = 4 * BOLTZMANN * (macro.temp + 273.15) * xhigh_ohm / feedback_ohm ** 2
 
-    macro.session.run(f"ac lin 1 {NOISE_HZ!r} {NOISE_HZ!r}")
+    macro.session.run("ac lin 1 1e3 1e3")
     tia_ohm = abs(macro.probe("v(xdut.vtia) - v(vref)"))
-    tia = density_at(macro, "v(xdut.vtia,vref)", NOISE_HZ)
-    lines = [f"noise_tia_a2_hz = {tia ** 2 + xhigh_a2_hz:.12e}"]
+    frequency, tia, _ = noise_sweep(macro, "v(xdut.vtia,vref)")
+    white, flicker, rise = fit_density(frequency, tia ** 2, tia ** 2)
+    lines = [f"noise_tia_white_a2_hz = {white + xhigh_a2_hz:.12e}", f"noise_tia_flicker_a2 = {flicker:.12e}",
+             f"noise_tia_rise_a2_hz3 = {rise:.12e}"]
+    output_rms = {}
     for channel, (positive, negative, _) in CHANNELS.items():
-        channel_density = density_at(macro, f"v({positive},{negative})", NOISE_HZ)
+        frequency, density, output_rms[channel] = noise_sweep(macro, f"v({positive},{negative})")
         # what the section adds, referred to its own input through the TIA
-        section = (channel_density ** 2 - tia ** 2) * tia_ohm ** 2
-        if section < 0:
-            raise MeasurementError(f"the {channel} channel is quieter than the TIA that feeds it")
-        lines.append(f"noise_{channel}_v2_hz = {section:.12e}")
+        white, flicker, rise = fit_density(frequency, (density ** 2 - tia ** 2) * tia_ohm ** 2, density ** 2 * tia_ohm ** 2)
+        lines += [f"noise_{channel}_white_v2_hz = {white:.12e}", f"noise_{channel}_flicker_v2 = {flicker:.12e}",
+                  f"noise_{channel}_rise_v2_hz3 = {rise:.12e}"]
 
     macro.session.command("alter isensor ac = 0")
     macro.session.command("alter vdd ac = 1")
@@ -54,22 +94,25 @@ def characterise_noise_and_supply(macro, resistor_count):
         lines.append(f"supply_{channel}_v_v = {abs(macro.probe(f'v({positive}) - v({negative})')):.12e}")
     macro.session.command("alter vdd ac = 0")
     macro.sensor_on()
-    return lines
+    return lines, output_rms
 
 
-def model_corners(codes):
-    result = subprocess.run([MODEL_BENCH, f"+model_params={PARAMS}", "+codes=" + ",".join(map(str, codes))],
-                            capture_output=True, text=True, timeout=600)
+def run_model_bench(codes, noise_code):
+    """Each channel's corner at each code, and its output noise over the noise band at one code."""
+    command = [MODEL_BENCH, f"+model_params={PARAMS}", "+codes=" + ",".join(map(str, codes)),
+               f"+noise_code={noise_code}", f"+noise_band={NOISE_BAND[0]!r},{NOISE_BAND[1]!r}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     print(result.stdout, end="")
     if result.returncode != 0:
         raise MeasurementError(f"the model bench failed: {result.stderr.strip() or result.stdout.strip()[-300:]}")
-    corners = {}
-    for code, channel, running, analytic in CORNER_LINE.findall(result.stdout):
-        corners[int(code), list(CHANNELS)[int(channel)]] = float(running)
+    names = list(CHANNELS)
+    corners = {(int(code), names[int(channel)]): float(running) for code, channel, running, _ in CORNER_LINE.findall(result.stdout)}
+    noise = {names[int(channel)]: float(rms) for code, channel, rms in NOISE_LINE.findall(result.stdout) if int(code) == noise_code}
     missing = [(code, channel) for code in codes for channel in CHANNELS if (code, channel) not in corners]
+    missing += [("noise", channel) for channel in CHANNELS if channel not in noise]
     if missing:
-        raise MeasurementError(f"the model bench gave no corner for {missing}")
-    return corners
+        raise MeasurementError(f"the model bench gave no figure for {missing}")
+    return corners, noise
 
 
 def main():
@@ -84,17 +127,25 @@ def main():
     macro = Macro("field-sieve model against transistors", lines, characterise_at_row=True)
     found = macro.code
     print(f"trim_code = {found}")
+    figures, transistor_noise = characterise_noise_and_supply(macro, len(resistors))
     with open(PARAMS, "a") as handle:
-        handle.write("\n".join(characterise_noise_and_supply(macro, len(resistors))) + "\n")
+        handle.write("\n".join(figures) + "\n")
 
     codes = sorted({0, 31, found})
-    predicted = model_corners(codes)
+    predicted, model_noise = run_model_bench(codes, found)
     for code in codes:
         macro.set_code(code)
         for channel, corner in macro.corners().items():
             model = predicted[code, channel]
             print(f"code {code}, {channel} channel: model {model:.1f} Hz, transistors {corner:.1f} Hz")
             print(f"fc_err_pct = {error_percent(model, corner):.3f}")
+            # the budget's own line for the model: the channel the tester reads, at the code it finds
+            if code == found and channel == "20k":
+                print(f"fc_err_trimmed_pct = {error_percent(model, corner):.3f}")
+    for channel in CHANNELS:
+        print(f"code {found}, {channel} channel: output noise {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz, "
+              f"model {model_noise[channel] * 1e6:.2f} uV, transistors {transistor_noise[channel] * 1e6:.2f} uV")
+        print(f"noise_err_pct = {error_percent(model_noise[channel], transistor_noise[channel]):.3f}")
     macro.session.close()
 
 

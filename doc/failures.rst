@@ -227,3 +227,26 @@ followed the supply instead of the string (113 nA at codes 0 to 12 against 74 to
 passed, since it compares I_ref with its own final value. The sense device is now eight times the
 reference's W/L and the kick node sits within 20 mV of VSS at every corner and condition (startup bench,
 extracted bias), which a row of the project's own now holds.
+
+A single pole per section in the model
+--------------------------------------
+A first model took each section as Gm/(2 pi C) from its output admittance at 10 Hz and 1 MHz. It read
+every corner 8 to 10 % below the transistors at tt (3 and 20 kHz channels) and 1 to 4 % below for the
+100 kHz channel, because the transconductors' output mirrors put a pole about twelve times above each
+corner, which raises the corner by about a tenth, and the TIA's own response is second order and changes
+with the code. Each section is now a pole pair with the mirror pole fitted from one admittance point above
+its corner, and the TIA a pole pair fitted at 316 kHz. The model then reads within 0.5 % at tt at codes 0,
+16 and 31 (model bench, bias and 3 kHz section extracted).
+
+Correlated noise from the seeded $random
+----------------------------------------
+The model's noise first came from Box-Muller on consecutive draws of the seeded $random. Over 4 million
+draws its mean was -0.019, its variance 0.989 and its density below 1 kHz at 4 MHz only 0.62 of its mean,
+so the model's noise did not match the density that it reports. A Lorentzian source made the same way
+gave record variances 8 % low. Both now draw from SplitMix64, and the records meet their predictions.
+
+A tester bench that read the last part's result
+-----------------------------------------------
+The tester's self-checking bench first raised start and waited for done, which was still high from the
+previous part, so it read the old code for every part after the first and reported 29 failures of 32.
+It now waits for busy before it waits for done.

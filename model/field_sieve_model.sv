@@ -22,8 +22,14 @@ module field_sieve_model (
   int  fit_count = 0;
   real figure [FIGURES][CHANNELS * FIT_MAX];
   bit  seen [FIGURES][CHANNELS * FIT_MAX];
-  real noise_tia_a2_hz = 0.0;
-  real noise_section_v2_hz [CHANNELS];
+  // TIA input current noise in A^2/Hz and each section's input voltage noise in V^2/Hz, each as
+  // white + flicker/f + rise f^2
+  real tia_white = 0.0;
+  real tia_flicker = 0.0;
+  real tia_rise = 0.0;
+  real section_white [CHANNELS];
+  real section_flicker [CHANNELS];
+  real section_rise [CHANNELS];
   real supply_v_v [CHANNELS];
   bit  has_noise = 1'b0;
   bit  has_supply = 1'b0;
@@ -67,14 +73,26 @@ module field_sieve_model (
       fit_count = int'(value);
       return;
     end
-    if (name == "noise_tia_a2_hz") begin
-      noise_tia_a2_hz = value;
+    if (name == "noise_tia_white_a2_hz" || name == "noise_tia_flicker_a2" || name == "noise_tia_rise_a2_hz3") begin
+      if (name == "noise_tia_white_a2_hz") tia_white = value;
+      else if (name == "noise_tia_flicker_a2") tia_flicker = value;
+      else tia_rise = value;
       noise_count++;
       return;
     end
     for (int channel = 0; channel < CHANNELS; channel++) begin
-      if (name == {"noise_", channel_name(channel), "_v2_hz"}) begin
-        noise_section_v2_hz[channel] = value;
+      if (name == {"noise_", channel_name(channel), "_white_v2_hz"}) begin
+        section_white[channel] = value;
+        noise_count++;
+        return;
+      end
+      if (name == {"noise_", channel_name(channel), "_flicker_v2"}) begin
+        section_flicker[channel] = value;
+        noise_count++;
+        return;
+      end
+      if (name == {"noise_", channel_name(channel), "_rise_v2_hz3"}) begin
+        section_rise[channel] = value;
         noise_count++;
         return;
       end
@@ -135,8 +153,6 @@ module field_sieve_model (
     return c0 + c1 * code + c2 * code * code;
   endfunction
 
-  longint unsigned noise_state;
-
   // a characterisation, read whole; a bench may load another part's in its place
   task automatic load(input string path);
     string line, name;
@@ -166,17 +182,26 @@ module field_sieve_model (
             $fatal(1, "model parameters: no %s for channel %s at fit %0d", figure_name(figure_e'(kind)), channel_name(channel), index);
 
     // noise and supply gains come together or not at all; the tester needs neither
-    if (noise_count != 0 && noise_count != CHANNELS + 1) $fatal(1, "model parameters: %0d of the %0d noise densities", noise_count, CHANNELS + 1);
+    if (noise_count != 0 && noise_count != 3 * CHANNELS + 3) $fatal(1, "model parameters: %0d of the %0d noise figures", noise_count, 3 * CHANNELS + 3);
     if (supply_count != 0 && supply_count != CHANNELS) $fatal(1, "model parameters: %0d of the %0d supply gains", supply_count, CHANNELS);
     has_noise = noise_count != 0;
     has_supply = supply_count != 0;
+
+    // a fit that leaves any code with a pole off the left half plane has no model
+    for (int code = 0; code < 32; code++) begin
+      if (fitted(TIA_A1, 0, real'(code)) <= 0.0 || fitted(TIA_A2, 0, real'(code)) <= 0.0)
+        $fatal(1, "model parameters: the TIA has no stable pole pair at code %0d", code);
+      for (int channel = 0; channel < CHANNELS; channel++)
+        if (fitted(GM_INVERSE, channel, real'(code)) <= 0.0 || fitted(CAP, channel, real'(code)) <= 0.0
+            || fitted(MIRROR_INVERSE, channel, real'(code)) <= 0.0)
+          $fatal(1, "model parameters: the %s section has no stable pole pair at code %0d", channel_name(channel), code);
+    end
     generation++;
   endtask
 
   initial begin
     string path;
     void'($value$plusargs("seed=%d", seed));
-    noise_state = longint'(seed);
     if ($value$plusargs("model_params=%s", path)) load(path);
   end
 
@@ -193,27 +218,17 @@ module field_sieve_model (
       end
     end
 
-  // noise: white, held over each sample, so a one-sided density S has variance S fs / 2
-  real tia_noise = 0.0;
-  real section_noise [CHANNELS];
-  initial for (int channel = 0; channel < CHANNELS; channel++) section_noise[channel] = 0.0;
-
-  always @(posedge clk) begin : noise_and_checks
-    real draw;
-    if (noise_on && !has_noise) $fatal(1, "model: noise asked for, but the parameters hold no noise densities");
+  always @(posedge clk) begin
+    if (noise_on && !has_noise) $fatal(1, "model: noise asked for, but the parameters hold no noise figures");
     if (vdd_ripple != 0.0 && !has_supply) $fatal(1, "model: supply ripple applied, but the parameters hold no supply gains");
-    if (noise_on) begin
-      normal_draw(noise_state, draw);
-      tia_noise <= $sqrt(noise_tia_a2_hz * SAMPLE_HZ / 2.0) * draw;
-      for (int channel = 0; channel < CHANNELS; channel++) begin
-        normal_draw(noise_state, draw);
-        section_noise[channel] <= $sqrt(noise_section_v2_hz[channel] * SAMPLE_HZ / 2.0) * draw;
-      end
-    end else begin
-      tia_noise <= 0.0;
-      for (int channel = 0; channel < CHANNELS; channel++) section_noise[channel] <= 0.0;
-    end
   end
+
+  real tia_noise;
+  real section_noise [CHANNELS];
+
+  sieve_noise_source #(.STREAM(0)) tia_source (
+    .clk(clk), .enable(noise_on), .white(tia_white), .flicker(tia_flicker), .rise(tia_rise), .seed(seed), .value(tia_noise)
+  );
 
   real vtia;
   real section_out [CHANNELS];
@@ -221,6 +236,12 @@ module field_sieve_model (
   sieve_tia_model tia (.clk(clk), .iin(iin + tia_noise), .r_ohm(r_ohm), .a1_s(tia_a1_s), .a2_s2(tia_a2_s2), .vtia(vtia));
 
   for (genvar channel = 0; channel < CHANNELS; channel++) begin : section
+    sieve_noise_source #(.STREAM(channel + 1)) source (
+      .clk(clk), .enable(noise_on), .white(section_white[channel]), .flicker(section_flicker[channel]),
+      .rise(section_rise[channel]),
+      .seed(seed), .value(section_noise[channel])
+    );
+
     sieve_section_model lowpass (
       .clk(clk), .vin(vtia + section_noise[channel]), .gain(gain[channel]), .gm_s(gm_s[channel]),
       .cap_f(cap_f[channel]), .mirror_hz(mirror_hz[channel]), .vout(section_out[channel])
@@ -242,8 +263,14 @@ module field_sieve_model (
   endfunction
 
   function automatic real noise_psd(input int channel, input real hz);
-    if (!has_noise) $fatal(1, "model: the parameters hold no noise densities");
-    return noise_tia_a2_hz * response_sq(channel, hz) + noise_section_v2_hz[channel] * section_response_sq(channel, hz);
+    real own;
+    if (!has_noise) $fatal(1, "model: the parameters hold no noise figures");
+    case (channel)
+      0: own = section[0].source.psd(hz);
+      1: own = section[1].source.psd(hz);
+      default: own = section[2].source.psd(hz);
+    endcase
+    return tia_source.psd(hz) * response_sq(channel, hz) + own * section_response_sq(channel, hz);
   endfunction
 
   // first fall of |H| to half power from the passband, scanned up in 1 % steps and then halved

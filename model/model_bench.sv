@@ -55,11 +55,27 @@ module model_bench;
     hz = $sqrt(low * high);
   endtask
 
+  // output noise over a band at the present code, from the model's own density on a log grid
+  function automatic real noise_rms(input int channel, input real low_hz, input real high_hz);
+    localparam int POINTS = 2000;
+    real total, step, previous, hz, density;
+    step = $ln(high_hz / low_hz) / real'(POINTS);
+    total = 0.0;
+    previous = cos_copy.noise_psd(channel, low_hz) * low_hz;
+    for (int point = 1; point <= POINTS; point++) begin
+      hz = low_hz * $exp(step * real'(point));
+      density = cos_copy.noise_psd(channel, hz) * hz;
+      total += (previous + density) / 2.0 * step;
+      previous = density;
+    end
+    return $sqrt(total);
+  endfunction
+
   initial begin
-    string list;
+    string list, band;
     int codes [$];
-    int value, position;
-    real running, exact;
+    int value, position, noise_code;
+    real running, exact, low_hz, high_hz;
     if (!$value$plusargs("codes=%s", list)) $fatal(1, "model bench: no +codes=A,B,...");
     position = 0;
     while (position < list.len()) begin
@@ -80,6 +96,15 @@ module model_bench;
         exact = cos_copy.corner_hz(channel);
         $display("model corner: code %0d channel %0d running %.4f Hz analytic %.4f Hz", codes[index], channel, running, exact);
       end
+    end
+
+    if ($value$plusargs("noise_code=%d", noise_code)) begin
+      if (!$value$plusargs("noise_band=%s", band) || $sscanf(band, "%f,%f", low_hz, high_hz) != 2 || !(low_hz > 0.0 && high_hz > low_hz))
+        $fatal(1, "model bench: no +noise_band=LOW,HIGH in Hz");
+      trim = 5'(noise_code);
+      @(negedge clk);
+      for (int channel = 0; channel < CHANNELS; channel++)
+        $display("model noise: code %0d channel %0d rms %.6e V", noise_code, channel, noise_rms(channel, low_hz, high_hz));
     end
     $finish;
   end
