@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,15 +22,14 @@ XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
 XHIGH_TC2 = 2.7e-6
 
 
-def check_build(binary, folders=("model", "tester")):
-    """A binary that make builds from the SystemVerilog sources, no older than any of them."""
+def check_build(binary):
+    """A binary that make builds, no older than its own sources, as make itself judges."""
     if not os.path.isfile(binary):
         raise MeasurementError(f"{binary} is missing; make model builds it")
-    built = os.path.getmtime(binary)
-    for folder in folders:
-        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
-            if name.endswith(".sv") and os.path.getmtime(os.path.join(ROOT, folder, name)) > built:
-                raise MeasurementError(f"{folder}/{name} is newer than {binary}; make model rebuilds it")
+    target = os.path.relpath(binary, ROOT)
+    result = subprocess.run(["make", "-q", "-C", ROOT, target], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"{target} is older than its sources; make model rebuilds it")
 
 
 def xhigh_scale(temp):

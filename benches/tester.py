@@ -8,7 +8,7 @@ from macro_deck import ROOT, MeasurementError, check_build, environment
 VERILATOR_BENCH = os.path.join(ROOT, "build", "model", "tester_bench")
 ICARUS_BENCH = os.path.join(ROOT, "build", "model", "tester_bench.vvp")
 CASES = [os.path.join(ROOT, "tests", "cases", f"model_params_{corner}.txt") for corner in ("tt", "slow", "fast")]
-FIGURES = ("parts", "exact_mismatches", "unknown_outputs", "failures")
+FIGURES = ("parts", "out_of_range_parts", "exact_mismatches", "unknown_outputs", "failures")
 
 
 def run(simulator, command):
@@ -40,8 +40,8 @@ def main():
     # Icarus for its four-state values: the resets and one part at typical
     icarus = run("icarus", ["vvp", "-n", ICARUS_BENCH, f"+cases={CASES[0]}", "+random_parts=1", "+boundary_parts=0", "+seed=7"])
     for simulator, found in (("verilator", verilator), ("icarus", icarus)):
-        print(f"{simulator}: {found['parts']} parts, {found['exact_mismatches']} codes other than the nearest, "
-              f"{found['unknown_outputs']} unknown outputs after reset")
+        print(f"{simulator}: {found['parts']} parts, {found['out_of_range_parts']} of them out of the code range, "
+              f"{found['exact_mismatches']} results other than the nearest code, {found['unknown_outputs']} unknown outputs after reset")
         print(f"failures = {found['failures']}")
 
 

@@ -125,6 +125,11 @@ foreach trim_code 0 16 31
 end
 
 * the tester task on the model; it prints its steps and writes the code it finds as a raw file
+shell make -q -C $ROOT build/model/tester
+if $shellstatus ne 0
+  echo "trim failed: build/model/tester is older than its sources, or missing; make model builds it"
+  quit 1
+end
 shell $ROOT/build/model/tester +model_params=$trim_params +code_file=tester_code.raw
 if $shellstatus ne 0
   echo "trim failed: the tester task did not run on the model"

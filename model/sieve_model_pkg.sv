@@ -60,21 +60,24 @@ package sieve_model_pkg;
     return (nr * nr + ni * ni) / (dr * dr + di * di);
   endfunction
 
-  // a standard normal draw, Box-Muller on two uniforms from SplitMix64. Consecutive draws of the
-  // seeded $random are correlated: through Box-Muller they gave a biased draw whose density
-  // below 1 kHz at 4 MHz was 0.62 of its mean.
-  task automatic normal_draw(inout longint unsigned state, output real value);
+  // a uniform draw on (0, 1) from SplitMix64
+  task automatic uniform_draw(inout longint unsigned state, output real value);
     longint unsigned mixed;
-    real uniform [2];
-    for (int draw = 0; draw < 2; draw++) begin
-      state += 64'h9E3779B97F4A7C15;
-      mixed = state;
-      mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
-      mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
-      mixed = mixed ^ (mixed >> 31);
-      uniform[draw] = (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
-    end
-    value = $sqrt(-2.0 * $ln(uniform[0])) * $cos(2.0 * PI * uniform[1]);
+    state += 64'h9E3779B97F4A7C15;
+    mixed = state;
+    mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
+    mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
+    mixed = mixed ^ (mixed >> 31);
+    value = (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
+  endtask
+
+  // a standard normal draw, Box-Muller. Consecutive draws of the seeded $random are correlated:
+  // through Box-Muller they gave a biased draw whose density below 1 kHz at 4 MHz was 0.62 of its mean.
+  task automatic normal_draw(inout longint unsigned state, output real value);
+    real first, second;
+    uniform_draw(state, first);
+    uniform_draw(state, second);
+    value = $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
   endtask
 
 endpackage

@@ -8,6 +8,7 @@ module sieve_trim_tester #(
   parameter real REFERENCE_HZ = 1.0e3,
   parameter real TEST_HZ = 20.0e3,
   parameter real TARGET_HZ = 20.0e3,
+  parameter real RANGE = 0.03,             // past half the largest step, so only a part the codes cannot reach
   parameter int  SETTLE_SAMPLES = 2000,    // 30 time constants of the slowest 20 kHz pole at code 0
   parameter int  MEASURE_SAMPLES = 8000    // two periods of the 1 kHz tone, forty of the 20 kHz
 ) (
@@ -65,9 +66,10 @@ module sieve_trim_tester #(
     tone_amplitude(TEST_HZ, test);
     if (aborted) return;
     ratio = test / reference;
-    if (ratio >= 1.0) corner = 1.0e30;
-    else if (ratio * TEST_HZ <= REFERENCE_HZ) corner = 0.0;
-    else corner = $sqrt((REFERENCE_HZ ** 2 - ratio ** 2 * TEST_HZ ** 2) / (ratio ** 2 - 1.0));
+    // a ratio that no single pole gives, a dead channel's among them, marks the trial as failed
+    if (ratio > 0.0 && ratio < 1.0 && ratio * TEST_HZ > REFERENCE_HZ)
+      corner = $sqrt((REFERENCE_HZ ** 2 - ratio ** 2 * TEST_HZ ** 2) / (ratio ** 2 - 1.0));
+    else corner = -1.0;
     steps++;
     $display("search step %0d: code %0d, tone ratio %.6f, 20 kHz channel corner %.1f Hz", steps, code, ratio, corner);
   endtask
@@ -99,9 +101,14 @@ module sieve_trim_tester #(
       if (!aborted && (corner[code + 5'd1] - TARGET_HZ) ** 2 < (corner[code] - TARGET_HZ) ** 2) code = code + 5'd1;
     end
 
-    // a part whose readings give no single-pole corner has no trim
+    // a part whose readings give no single-pole corner, or whose code range cannot bring it within
+    // RANGE of the target, has no trim
     for (int index = 0; index < 32; index++)
-      if (measured[index] && (corner[index] <= 0.0 || corner[index] >= 1.0e30)) failed = 1'b1;
+      if (measured[index] && corner[index] <= 0.0) failed = 1'b1;
+    if (!aborted && !failed) begin
+      if (!measured[code]) trial(code, ratio[code], corner[code]);
+      if (!aborted && (corner[code] <= 0.0 || (corner[code] - TARGET_HZ) ** 2 > (RANGE * TARGET_HZ) ** 2)) failed = 1'b1;
+    end
   endtask
 
   always begin : production_trim

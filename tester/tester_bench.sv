@@ -11,6 +11,7 @@ module tester_bench;
   // the task reads each corner through a single-pole formula, so near a tie it may keep a code
   // whose corner lies up to about 0.06 % of the target farther than the nearest one's
   localparam real RESOLUTION = 1.0e-3;
+  localparam real RANGE = 0.03;
   localparam int SAMPLE_LIMIT = 400000;
 
   logic clk = 1'b0;
@@ -26,6 +27,7 @@ module tester_bench;
   int mismatches = 0;
   int unknowns = 0;
   int parts = 0;
+  int out_of_range_parts = 0;
   int seed = 7;
   bit reset_seen = 1'b0;
 
@@ -107,7 +109,8 @@ module tester_bench;
 
   task automatic trim_part(input string corner_file, input real scale);
     int expected;
-    real loss;
+    real loss, distance;
+    bit out_of_range, border;
     load_part(corner_file, scale);
     nearest(expected);
 
@@ -118,14 +121,24 @@ module tester_bench;
     for (int n = 0; n < SAMPLE_LIMIT && done !== 1'b1; n++) @(negedge clk);
     if (done !== 1'b1) $fatal(1, "tester bench: no result within %0d samples", SAMPLE_LIMIT);
     parts++;
-    loss = ($sqrt((corner[trim] - TARGET_HZ) ** 2) - $sqrt((corner[expected] - TARGET_HZ) ** 2)) / TARGET_HZ;
-    if (fault !== 1'b0 || trim !== 5'(expected)) begin
+    // a part whose nearest code still lies more than RANGE off the target must be failed by the task
+    distance = $sqrt((corner[expected] - TARGET_HZ) ** 2) / TARGET_HZ;
+    out_of_range = distance > RANGE;
+    border = (distance - RANGE) ** 2 < RESOLUTION ** 2;
+    if (fault !== 1'(out_of_range)) begin
       mismatches++;
-      if (fault !== 1'b0 || loss > RESOLUTION) failures++;
+      if (!border) failures++;
+      $display("part %0d (%s, scale %.5f): task fault %b, nearest %0d at %.1f Hz, %.3f %% off%s", parts, corner_file,
+               scale, fault, expected, corner[expected], 100.0 * distance, border ? ", at the range's edge" : ", FAILED");
+    end else if (fault === 1'b0 && trim !== 5'(expected)) begin
+      loss = ($sqrt((corner[trim] - TARGET_HZ) ** 2) - $sqrt((corner[expected] - TARGET_HZ) ** 2)) / TARGET_HZ;
+      mismatches++;
+      if (loss > RESOLUTION) failures++;
       $display("part %0d (%s, scale %.5f): task %0d at %.1f Hz, nearest %0d at %.1f Hz, %.3f %% farther%s",
                parts, corner_file, scale, trim, corner[trim], expected, corner[expected], 100.0 * loss,
-               fault !== 1'b0 || loss > RESOLUTION ? ", FAILED" : ", within the resolution");
+               loss > RESOLUTION ? ", FAILED" : ", within the resolution");
     end
+    if (out_of_range) out_of_range_parts++;
     start = 1'b0;
     @(negedge clk);
   endtask
@@ -151,13 +164,15 @@ module tester_bench;
     string list, corner_file;
     int file_count, random_parts, boundary_parts;
     int boundary_codes [4];
-    real lowest, highest, scale;
+    real lowest, highest, scale, draw;
+    longint unsigned part_state;
     int expected, position, comma;
 
     if (!$value$plusargs("cases=%s", list)) $fatal(1, "tester bench: no +cases=FILE,FILE,...");
     if (!$value$plusargs("random_parts=%d", random_parts)) random_parts = 24;
     if (!$value$plusargs("boundary_parts=%d", boundary_parts)) boundary_parts = 1;
     void'($value$plusargs("seed=%d", seed));
+    part_state = longint'(seed);
     position = 0;
     file_count = 0;
     while (position < list.len()) begin
@@ -201,13 +216,14 @@ module tester_bench;
       rst_n = 1'b1;
       @(negedge clk);
 
-      // parts spread in log scale from beyond code 0's reach to beyond code 31's
+      // parts spread in log scale from 7 % beyond code 0's reach to 7 % beyond code 31's
       load_part(corner_file, 1.0);
       nearest(expected);
-      lowest = 0.95 * TARGET_HZ / corner[31];
-      highest = 1.05 * TARGET_HZ / corner[0];
+      lowest = 0.93 * TARGET_HZ / corner[31];
+      highest = 1.07 * TARGET_HZ / corner[0];
       for (int part = 0; part < random_parts; part++) begin
-        scale = lowest * (highest / lowest) ** ((real'($random(seed)) + 2147483648.5) / 4294967296.0);
+        uniform_draw(part_state, draw);
+        scale = lowest * (highest / lowest) ** draw;
         trim_part(corner_file, scale);
       end
 
@@ -220,6 +236,7 @@ module tester_bench;
     end
 
     $display("parts = %0d", parts);
+    $display("out_of_range_parts = %0d", out_of_range_parts);
     $display("exact_mismatches = %0d", mismatches);
     $display("unknown_outputs = %0d", unknowns);
     $display("failures = %0d", failures + unknowns);

@@ -34,7 +34,7 @@ module tester_main;
     start = 1'b1;
     for (int n = 0; n < SAMPLE_LIMIT && done !== 1'b1; n++) @(negedge clk);
     if (done !== 1'b1) $fatal(1, "tester: no result within %0d samples", SAMPLE_LIMIT);
-    if (fault !== 1'b0) $fatal(1, "tester: the part gives no single-pole corner, so it has no trim");
+    if (fault !== 1'b0) $fatal(1, "tester: the part has no trim: a reading gives no single-pole corner, or no code brings it within range");
 
     file = $fopen(code_file, "w");
     if (file == 0) $fatal(1, "tester: cannot write %s", code_file);
