@@ -146,10 +146,14 @@ def test_known_figures_are_read_back(tmp_path):
 def test_corner_misplaced_by_two_is_seen(tmp_path):
     doubled = {name: dict(figures) for name, figures in SECTIONS.items()}
     doubled["20"]["cap_f"] *= 2
-    result, _ = run(tmp_path, stand_in(sections=doubled))
-    assert result.returncode == 0, result.stdout[-3000:]
+    result, printed = run(tmp_path, stand_in(sections=doubled))
     figures = read_params(tmp_path / "model_params.txt")
     assert figures["c_20k_1"] == pytest.approx(2 * SECTIONS["20"]["cap_f"], rel=1e-3)
+
+    # no code brings such a part to 20 kHz, so the tester fails it and the bench stops
+    assert result.returncode != 0
+    assert "no code brings it within range" in result.stdout
+    assert "trim_code" not in printed
 
 
 def test_a_section_with_no_mirror_pole_fails(tmp_path):
