@@ -1,7 +1,7 @@
 Trim over mismatch
 ==================
 
-The trim bench searched the code and measured every section's corner error on each mismatch sample at each process corner, at 27 °C and 1.8 V, on the netlists that the project's configuration gives (extracted where a block is drawn). A sample whose run failed or crashed stays in the table with its reason and is left out of the statistics.
+On each mismatch sample at each process corner, the trim bench characterised the model from the transistors at 27 °C and 1.8 V, ran the tester task on it in Verilator, and measured every section's corner error on the transistors at the code the task found, on the netlists that the project's configuration gives (extracted where a block is drawn). A sample whose run failed or crashed stays in the table with its reason and is left out of the statistics.
 
 The table was made on 2026-12-22 by ``make mismatch`` (``scripts/mismatch.py --samples 30 --seed 5``), which runs ``signoff sim signoff/fieldsieve.toml trim --corner CORNER --samples 30 --seed 5`` for each corner.
 
@@ -21,82 +21,82 @@ The table was made on 2026-12-22 by ``make mismatch`` (``scripts/mismatch.py --s
      - 3 kHz
      - 30
      - 0
-     - -0.359
-     - 0.955
-     - -3.225
-     - +2.508
+     - -0.282
+     - 0.865
+     - -2.877
+     - +2.313
      - 18 to 20
    * - tt
      - 20 kHz
      - 30
      - 0
-     - -0.069
-     - 0.762
-     - -2.354
-     - +2.217
+     - +0.008
+     - 0.770
+     - -2.302
+     - +2.318
      - 18 to 20
    * - tt
      - 100 kHz
      - 30
      - 0
-     - -0.047
-     - 0.846
-     - -2.584
-     - +2.490
+     - +0.028
+     - 0.787
+     - -2.333
+     - +2.390
      - 18 to 20
    * - slow
      - 3 kHz
      - 30
      - 0
-     - -0.217
-     - 0.982
-     - -3.164
-     - +2.730
+     - -0.324
+     - 0.953
+     - -3.184
+     - +2.536
      - 27 to 29
    * - slow
      - 20 kHz
      - 30
      - 0
-     - +0.113
-     - 0.864
-     - -2.478
-     - +2.705
+     - +0.006
+     - 0.872
+     - -2.609
+     - +2.622
      - 27 to 29
    * - slow
      - 100 kHz
      - 30
      - 0
-     - +0.014
-     - 0.891
-     - -2.660
-     - +2.689
+     - -0.089
+     - 0.932
+     - -2.885
+     - +2.707
      - 27 to 29
    * - fast
      - 3 kHz
      - 30
      - 0
-     - -0.298
-     - 0.809
-     - -2.724
-     - +2.128
+     - -0.238
+     - 0.699
+     - -2.335
+     - +1.859
      - 3 to 6
    * - fast
      - 20 kHz
      - 30
      - 0
-     - -0.049
-     - 0.483
-     - -1.499
-     - +1.401
+     - +0.011
+     - 0.499
+     - -1.485
+     - +1.507
      - 3 to 6
    * - fast
      - 100 kHz
      - 30
      - 0
-     - -0.208
-     - 0.752
-     - -2.463
-     - +2.047
+     - -0.148
+     - 0.674
+     - -2.171
+     - +1.874
      - 3 to 6
 
 Every sample, with its draw (the seed signoff gave it), its code and each section's error:

@@ -134,7 +134,7 @@ def write_rst(path, limits, values, verdicts, folder, crossings, command, date):
         "",
         "Each block's shortest bench ran once at each crossing of process, temperature, supply and passives below, "
         "on the netlists that the project's configuration gives (extracted where a block is drawn): "
-        "the ac bench (the whole macro at the code its trim search finds), tia_loop and startup (codes 0 and 31) "
+        "the ac bench (the whole macro at the code that the tester task finds on the model of the same draw), tia_loop and startup (codes 0 and 31) "
         "and cmfb_loop. Each cell gives the range over the values the bench printed and signoff's verdict on the row.",
         "",
         f"The table was made on {date} by ``make crossings`` (``{command}``).",

@@ -117,8 +117,9 @@ def write_rst(path, csv_name, samples, command, count, seed, date):
         "Trim over mismatch",
         "==================",
         "",
-        "The trim bench searched the code and measured every section's corner error on each mismatch sample "
-        "at each process corner, at 27 °C and 1.8 V, on the netlists that the project's configuration gives "
+        "On each mismatch sample at each process corner, the trim bench characterised the model from the "
+        "transistors at 27 °C and 1.8 V, ran the tester task on it in Verilator, and measured every section's "
+        "corner error on the transistors at the code the task found, on the netlists that the project's configuration gives "
         "(extracted where a block is drawn). A sample whose run failed or crashed stays in the table "
         "with its reason and is left out of the statistics.",
         "",
