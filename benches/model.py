@@ -99,7 +99,7 @@ def characterise_noise_and_supply(macro, resistor_count):
 
 def run_model_bench(codes, noise_code):
     """Each channel's corner at each code, and its output noise over the noise band at one code."""
-    command = [MODEL_BENCH, f"+model_params={PARAMS}", "+codes=" + ",".join(map(str, codes)),
+    command = [MODEL_BENCH, "+verilator+quiet", f"+model_params={PARAMS}", "+codes=" + ",".join(map(str, codes)),
                f"+noise_code={noise_code}", f"+noise_band={NOISE_BAND[0]!r},{NOISE_BAND[1]!r}"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     print(result.stdout, end="")

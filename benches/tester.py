@@ -36,7 +36,7 @@ def main():
     check_build(ICARUS_BENCH)
 
     # every corner's characterisation, 24 parts spread over the codes and 8 beside ties
-    verilator = run("verilator", [VERILATOR_BENCH, "+cases=" + ",".join(CASES), "+random_parts=24", "+seed=7"])
+    verilator = run("verilator", [VERILATOR_BENCH, "+verilator+quiet", "+cases=" + ",".join(CASES), "+random_parts=24", "+seed=7"])
     # Icarus for its four-state values: the resets and one part at typical
     icarus = run("icarus", ["vvp", "-n", ICARUS_BENCH, f"+cases={CASES[0]}", "+random_parts=1", "+boundary_parts=0", "+seed=7"])
     for simulator, found in (("verilator", verilator), ("icarus", icarus)):

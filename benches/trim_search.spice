@@ -130,7 +130,7 @@ if $shellstatus ne 0
   echo "trim failed: build/model/tester is older than its sources, or missing; make model builds it"
   quit 1
 end
-shell $ROOT/build/model/tester +model_params=$trim_params +code_file=tester_code.raw
+shell $ROOT/build/model/tester +verilator+quiet +model_params=$trim_params +code_file=tester_code.raw
 if $shellstatus ne 0
   echo "trim failed: the tester task did not run on the model"
   quit 1

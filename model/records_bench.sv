@@ -98,7 +98,8 @@ module records_bench;
     decay = $exp(-2.0 * PI * LORENTZIAN_HZ * SAMPLE_S);
     spread = sigma * $sqrt(1.0 - decay * decay);
     source_state = longint'(source_seed);
-    normal_draw(source_state, draw);
+    draw = normal_after(source_state);
+    source_state += 2 * SPLITMIX_STEP;
     current = sigma * draw;
 
     for (int sample = 0; sample < samples; sample++) begin
@@ -106,7 +107,8 @@ module records_bench;
       #(HALF_PERIOD_NS) clk = 1'b1;
       #(HALF_PERIOD_NS) clk = 1'b0;
       if (sample % keep == 0) $fwrite(record, "%.9e %.6e %.6e %.6e\n", sample * SAMPLE_S, out3, out20, out100);
-      normal_draw(source_state, draw);
+      draw = normal_after(source_state);
+      source_state += 2 * SPLITMIX_STEP;
       current = decay * current + spread * draw;
     end
     $fclose(record);

@@ -60,24 +60,25 @@ package sieve_model_pkg;
     return (nr * nr + ni * ni) / (dr * dr + di * di);
   endfunction
 
-  // a uniform draw on (0, 1) from SplitMix64
-  task automatic uniform_draw(inout longint unsigned state, output real value);
+  // SplitMix64: the state moves on by STEP for every uniform draw. These are pure functions of the
+  // state, since a task's inout state was not written back in some modules under Verilator 5.046.
+  localparam longint unsigned SPLITMIX_STEP = 64'h9E3779B97F4A7C15;
+
+  // the uniform draw on (0, 1) that follows a state
+  function automatic real uniform_after(input longint unsigned state);
     longint unsigned mixed;
-    state += 64'h9E3779B97F4A7C15;
-    mixed = state;
+    mixed = state + SPLITMIX_STEP;
     mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
     mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
     mixed = mixed ^ (mixed >> 31);
-    value = (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
-  endtask
+    return (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
 
-  // a standard normal draw, Box-Muller. Consecutive draws of the seeded $random are correlated:
-  // through Box-Muller they gave a biased draw whose density below 1 kHz at 4 MHz was 0.62 of its mean.
-  task automatic normal_draw(inout longint unsigned state, output real value);
-    real first, second;
-    uniform_draw(state, first);
-    uniform_draw(state, second);
-    value = $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
-  endtask
+  // the standard normal draw that follows a state, Box-Muller on the next two uniforms; the caller
+  // moves its state on by two steps. Consecutive draws of the seeded $random are correlated: through
+  // Box-Muller they gave a biased draw whose density below 1 kHz at 4 MHz was 0.62 of its mean.
+  function automatic real normal_after(input longint unsigned state);
+    return $sqrt(-2.0 * $ln(uniform_after(state))) * $cos(2.0 * PI * uniform_after(state + SPLITMIX_STEP));
+  endfunction
 
 endpackage

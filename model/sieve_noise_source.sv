@@ -41,21 +41,27 @@ module sieve_noise_source #(
 
   always @(posedge clk) begin : draw_sample
     real draw, sum, step;
+    longint unsigned cursor;
     sum = 0.0;
+    cursor = state;
     if (enable) begin
-      normal_draw(state, draw);
+      draw = normal_after(cursor);
+      cursor += 2 * SPLITMIX_STEP;
       sum = $sqrt(white * SAMPLE_HZ / 2.0) * draw;
       for (int index = 0; index < BANK; index++) begin
-        normal_draw(state, draw);
+        draw = normal_after(cursor);
+        cursor += 2 * SPLITMIX_STEP;
         sum += lorentzian[index];
         lorentzian[index] <= decay(index) * lorentzian[index]
                              + $sqrt(flicker * $ln(SPACING) * (1.0 - decay(index) ** 2)) * draw;
       end
-      normal_draw(state, draw);
+      draw = normal_after(cursor);
+      cursor += 2 * SPLITMIX_STEP;
       step = $sqrt(rise * SAMPLE_HZ ** 3 / (8.0 * PI * PI)) * draw;
       sum += step - held;
       held <= step;
     end
+    state <= cursor;
     value <= sum;
   end
 

@@ -222,7 +222,8 @@ module tester_bench;
       lowest = 0.93 * TARGET_HZ / corner[31];
       highest = 1.07 * TARGET_HZ / corner[0];
       for (int part = 0; part < random_parts; part++) begin
-        uniform_draw(part_state, draw);
+        draw = uniform_after(part_state);
+        part_state += SPLITMIX_STEP;
         scale = lowest * (highest / lowest) ** draw;
         trim_part(corner_file, scale);
       end
