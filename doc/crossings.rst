@@ -1,9 +1,9 @@
 Crossings
 =========
 
-Each block's shortest bench ran once at each crossing of process, temperature, supply and passives below, on the netlists that the project's configuration gives (extracted where a block is drawn): the ac bench (the whole macro at the code its trim search finds), tia_loop and startup (codes 0 and 31) and cmfb_loop. Each cell gives the range over the values the bench printed and signoff's verdict on the row.
+Each block's shortest bench ran once at each crossing of process, temperature, supply and passives below, on the netlists that the project's configuration gives (extracted where a block is drawn): the ac bench (the whole macro at the code that the tester task finds on the model of the same draw), tia_loop and startup (codes 0 and 31) and cmfb_loop. Each cell gives the range over the values the bench printed and signoff's verdict on the row.
 
-The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py --cores 2``).
+The table was made on 2026-12-22 by ``make crossings`` (``scripts/crossings.py``).
 
 .. list-table:: Crossings
    :header-rows: 1
