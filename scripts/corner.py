@@ -11,6 +11,17 @@ class MeasurementError(ValueError):
     pass
 
 
+def finite_number(text, what):
+    """A printed or tabled figure as a finite float, or a MeasurementError that names it."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what} reads {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what} is not finite")
+    return value
+
+
 def _checked_sweep(frequency, magnitude):
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(np.asarray(magnitude))

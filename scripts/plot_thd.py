@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from corner import MeasurementError  # noqa: E402
+from corner import MeasurementError, finite_number  # noqa: E402
 
 CONFIG = "signoff/fieldsieve.toml"
 CORNERS = ("tt", "slow", "fast")
@@ -30,16 +30,6 @@ def sweep_command(folder, cores):
             "-j", str(cores), "--out", str(folder)]
 
 
-def number(text, name, run):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{run}: {name} reads {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{run}: {name} is not finite")
-    return value
-
-
 def read_run(run):
     """The amplitude that one run's deck printed and the THD of each section that its post script printed."""
     try:
@@ -52,7 +42,8 @@ def read_run(run):
     if len(amplitudes) != 1 or len(values) != len(SECTIONS):
         raise MeasurementError(f"{run}: printed {len(amplitudes)} amplitudes and {len(values)} THD figures, "
                                f"not 1 and {len(SECTIONS)}")
-    return number(amplitudes[0], "amplitude_uapp", run), [number(value, "thd_pct", run) for value in values]
+    return (finite_number(amplitudes[0], f"{run}: amplitude_uapp"),
+            [finite_number(value, f"{run}: thd_pct") for value in values])
 
 
 def read_sweep(folder):

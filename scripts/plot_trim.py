@@ -1,28 +1,17 @@
 """Writes doc/trim.png, each section's corner error after trim per process corner, from doc/mismatch.csv."""
 
 import csv
-import math
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from corner import MeasurementError  # noqa: E402
+from corner import MeasurementError, finite_number  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 SECTIONS = ("3k", "20k", "100k")
 HEADER = ["corner", "sample", "draw", "code"] + [f"err_{section}_pct" for section in SECTIONS] + ["failure"]
 LIMIT_PCT = 4.0
-
-
-def finite(text, name, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"line {line}: {name} reads {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"line {line}: {name} is not finite")
-    return value
 
 
 def read_samples(path):
@@ -49,11 +38,11 @@ def read_samples(path):
                 raise MeasurementError(f"line {line}: a failed sample holds errors")
             failed[corner] += 1
             continue
-        code = finite(record["code"], "code", line)
+        code = finite_number(record["code"], f"line {line}: code")
         if code != int(code) or not 0 <= code <= 31:
             raise MeasurementError(f"line {line}: code {record['code']} is not a code from 0 to 31")
         for section in SECTIONS:
-            errors[corner][section].append(finite(record[f"err_{section}_pct"], f"err_{section}_pct", line))
+            errors[corner][section].append(finite_number(record[f"err_{section}_pct"], f"line {line}: err_{section}_pct"))
 
     present = [corner for corner in CORNERS if failed[corner] or errors[corner][SECTIONS[0]]]
     if not any(errors[corner][SECTIONS[0]] for corner in CORNERS):

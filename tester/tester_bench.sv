@@ -59,6 +59,13 @@ module tester_bench;
     end
   end
 
+  task automatic check_rest(input string when);
+    if (busy !== 1'b0 || done !== 1'b0 || fault !== 1'b0 || trim !== 5'd0) begin
+      failures++;
+      $display("outputs not at rest %s: trim %b busy %b done %b fault %b, FAILED", when, trim, busy, done, fault);
+    end
+  endtask
+
   // a part: the corner's characterisation with Gm and the mirror poles scaled, and the TIA's
   // second-order term scaled back, as the opamp's bandwidth follows the same bias
   task automatic write_part(input string corner_file, input string part_file, input real scale);
@@ -191,10 +198,7 @@ module tester_bench;
     // reset with start high: nothing may run and every output rests
     start = 1'b1;
     repeat (4) @(negedge clk);
-    if (busy !== 1'b0 || done !== 1'b0 || fault !== 1'b0 || trim !== 5'd0) begin
-      failures++;
-      $display("outputs not at rest in reset: trim %b busy %b done %b fault %b, FAILED", trim, busy, done, fault);
-    end
+    check_rest("in reset");
     start = 1'b0;
     rst_n = 1'b1;
 
@@ -209,10 +213,7 @@ module tester_bench;
       rst_n = 1'b0;
       start = 1'b0;
       repeat (2) @(negedge clk);
-      if (busy !== 1'b0 || done !== 1'b0 || fault !== 1'b0 || trim !== 5'd0) begin
-        failures++;
-        $display("outputs not at rest after a reset mid-search: trim %b busy %b done %b fault %b, FAILED", trim, busy, done, fault);
-      end
+      check_rest("after a reset mid-search");
       rst_n = 1'b1;
       @(negedge clk);
 
