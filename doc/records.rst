@@ -12,7 +12,7 @@ The tables were made on 2026-12-22 by ``make records`` (``scripts/records.py --s
 tt
 --
 
-Trim code 19, corners on the model 3.027, 20.198, 101.098 kHz. The model's own noise makes up at most 0.0126 % of a predicted variance.
+Trim code 19, corners on the model 3.027, 20.198, 101.098 kHz. The model's own noise makes up at most 0.0259 % of a predicted variance.
 
 .. list-table:: Variances at tt
    :header-rows: 1
@@ -26,26 +26,26 @@ Trim code 19, corners on the model 3.027, 20.198, 101.098 kHz. The model's own n
    * - 3 kHz
      - 36.22
      - 36.36
-     - -0.39 %
+     - -0.38 %
      - ±3.66 %
      - met
    * - 20 kHz
      - 106.4
      - 106.6
-     - -0.18 %
+     - -0.17 %
      - ±2.16 %
      - met
    * - 100 kHz
+     - 143.4
      - 143.3
-     - 143.3
-     - +0.05 %
+     - +0.06 %
      - ±1.74 %
      - met
 
 slow
 ----
 
-Trim code 28, corners on the model 2.967, 19.806, 98.970 kHz. The model's own noise makes up at most 0.0102 % of a predicted variance.
+Trim code 28, corners on the model 2.967, 19.806, 98.970 kHz. The model's own noise makes up at most 0.0193 % of a predicted variance.
 
 .. list-table:: Variances at slow
    :header-rows: 1
@@ -58,27 +58,27 @@ Trim code 28, corners on the model 2.967, 19.806, 98.970 kHz. The model's own no
      - Verdict
    * - 3 kHz
      - 42.23
-     - 42.38
+     - 42.39
      - -0.37 %
      - ±3.66 %
      - met
    * - 20 kHz
      - 124.4
      - 124.7
-     - -0.18 %
+     - -0.17 %
      - ±2.17 %
      - met
    * - 100 kHz
+     - 167.8
      - 167.7
-     - 167.7
-     - +0.05 %
+     - +0.06 %
      - ±1.74 %
      - met
 
 fast
 ----
 
-Trim code 3, corners on the model 2.993, 19.963, 99.919 kHz. The model's own noise makes up at most 0.0176 % of a predicted variance.
+Trim code 3, corners on the model 2.993, 19.963, 99.919 kHz. The model's own noise makes up at most 0.0375 % of a predicted variance.
 
 .. list-table:: Variances at fast
    :header-rows: 1
@@ -96,14 +96,14 @@ Trim code 3, corners on the model 2.993, 19.963, 99.919 kHz. The model's own noi
      - ±3.70 %
      - met
    * - 20 kHz
-     - 88.45
+     - 88.47
      - 88.62
-     - -0.19 %
+     - -0.17 %
      - ±2.17 %
      - met
    * - 100 kHz
      - 119.8
      - 119.8
-     - +0.05 %
+     - +0.06 %
      - ±1.74 %
      - met
