@@ -248,9 +248,67 @@ benches and its own decks on the schematic bias.
      - The trim bench probed the first nfet of the extracted bias, a cascode finger whose threshold moves with the code, so the printed threshold no longer showed that a sample keeps its draw.
      - minor
      - The probe is a device on vn with its source at VSS, whose bias the code does not move.
-     - Row trim in the run of make check: probe_vth_v at every search step.
+     - Row trim in the run of make check: probe_vth_v with the trimmed corners of every sample.
 
 The reader also checked and found to close: start-up settling at codes 0 and 31 over the crossings, I_ref
 against supply where the start-up lets go (0.3 to 0.6 %), the saturation margin of every stack over process,
 passives, code, temperature and supply (at least 50.8 mV), the 100 kHz gate capacitor's voltage, temperature
 and process dependence, trim at the passive crossings, and THD at the lowest overdrive.
+
+The model, the tester task and the production trim that runs them in every bench were reviewed the same
+way by a reader who had no part in them, with the specification, the architecture and the new files. The
+reader ran the benches on a copy of the project, measured all 32 codes on the transistors at 27 °C and
+1.8 V at each corner, and ran the model and tester binaries on edited characterisations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 31
+     - The model's noise was white at its 1 kHz density. At tt and code 19 it gave the 100 kHz channel 135.7 uV rms against 208.3 uV from .noise on the transistors, 0.42 of the variance the records exist to predict, since the input-referred density is 2.22 pA/sqrt(Hz) at 10 Hz and 1.85 at 1 MHz against 0.353 at 1 kHz. The noise row passed, so nothing caught it.
+     - major
+     - The TIA's input current noise and each section's input voltage noise are white + flicker/f + rise f^2, fitted by least squares with no term below zero over 3 Hz to 400 kHz of .noise, and generated as held white noise, twelve first-order processes half a decade apart, and a difference of held white noise. A row of the project's own, model_noise, holds each channel's output noise from 1 Hz to 1 MHz on the model within 10 % of .noise on the transistors at the tester's code.
+     - Row model_noise in the run of make check; model bench at tt, slow and fast: -5.5 to -2.1 %.
+   * - 32
+     - The supply gain is one figure per channel taken at 10 kHz and applied at every frequency. On the transistors at tt the 3 kHz channel's gain is 1.0e-4 at 100 Hz against 1.1e-3 in the model, and the 100 kHz channel's is 6.4e-3 at 100 kHz and 0.061 at 1 MHz against 2.4e-4.
+     - minor
+     - None. The model's supply path serves the ripple row's 10 kHz, where it is exact; no record or row drives the model's supply input at other frequencies. The datasheet says so.
+     - Model bench: supply gains written at 10 kHz. Not run at other frequencies.
+   * - 33
+     - A characterisation with a negative second-order term, or a 20 kHz channel that reads nothing, left the model silent; every tone ratio was NaN, the task kept no bit, reported code 0 with no fault, and the production trim accepted it.
+     - minor
+     - The model refuses a characterisation whose fit leaves any code without a stable pole pair. The task fails a part whose ratio is not a single pole's (NaN included).
+     - tests/test_characterise.py (a stand-in with no mirror pole and one at a false operating point both stop the trim); tester bench.
+   * - 34
+     - The task did not flag a part that the code range cannot reach: a slow part with Gm x 0.85 got code 31 at -7.0 % and a fast part with Gm x 1.15 code 0 at +9.5 %, both reported done.
+     - minor
+     - The task fails a part whose code still leaves its 20 kHz corner more than 3 % off the target, past half the largest step. The tester bench draws parts up to 7 % beyond either end and expects those out of reach to be failed.
+     - Row tester: 7 of 96 parts out of reach, each failed by the task; tests/test_characterise.py (a stand-in with its 20 kHz capacitance doubled stops the trim).
+   * - 35
+     - A model error of a few percent on the 20 kHz channel passes the model row (5 %) and the tester row: with the 20 kHz capacitance 2.5 % short in the tt characterisation the tester picked code 17 instead of 19 and the nominal part trimmed to -3.7 % on the transistors. The trim budget gives the model 0.2 %.
+     - minor
+     - A row of the project's own, model_trim_channel, holds the 20 kHz channel's model error at the tester's code within 0.2 %.
+     - Row model_trim_channel in the run of make check; model bench at tt, slow and fast: -0.022 to +0.050 %.
+   * - 36
+     - The benches' check that the model binaries are current looked at every SystemVerilog file, so an edit to an unrelated bench stopped them, while nothing checked the tester binary that the production trim runs.
+     - minor
+     - The benches and the production trim ask make (make -q) whether their binary is current.
+     - Rows model, tester and every row that trims.
+   * - 37
+     - The README still said that the search runs on the transistors and that the model and tester were not built, and the mismatch record had been made with the transistor search.
+     - minor
+     - The README and the datasheet describe the model and the tester; make mismatch, make crossings and make headroom were run again with the tester's codes.
+     - doc/mismatch.rst, doc/crossings.rst, doc/headroom.txt and doc/datasheet.rst.
+
+The reader also checked and found to close: the model's 20 kHz error between the fit codes (at most 0.17 %
+at any code, 0.096 % at tt), the 100 kHz error at code 31 (from the sampled model's hold, 0.06 % in
+continuous time), the mirror-pole fit point against the pole at every corner and fit code, the two-tone
+reading near a tie (at most 0.008 % from the model's corner), the task's settle and window counts at the
+slowest part a corner can give, the characterisation at 0 and 85 °C, the code the hold bench replays, the
+reset behaviour in Icarus, and the CPU time of each bench (at most 26 s).
+
