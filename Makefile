@@ -20,7 +20,8 @@ layout: $(LAYOUTS)
 
 MODEL_SOURCES := model/sieve_model_pkg.sv model/sieve_pole_pair.sv model/sieve_tia_model.sv \
   model/sieve_section_model.sv model/sieve_noise_source.sv model/field_sieve_model.sv
-VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL
+# loops are left rolled past four turns, which keeps the benches' C++ quick to compile
+VERILATOR_FLAGS := --binary --timing -j 0 --unroll-count 4 -Wall -Wno-DECLFILENAME -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL
 
 model: build/model/tester build/model/model_bench build/model/tester_bench build/model/tester_bench.vvp
 

@@ -137,10 +137,14 @@ if $shellstatus ne 0
 end
 setplot const
 let trim_code = -1
+let trim_fault = -1
 load tester_code.raw
 let const.trim_code = tester_code
+let const.trim_fault = tester_fault
 setplot const
-if trim_code < 0 | trim_code > 31 | trim_code ne floor(trim_code)
+* a part the tester fails is still judged at the code it found, so the rows show why it fails
+echo "tester_fault = $&trim_fault"
+if trim_code < 0 | trim_code > 31 | trim_code ne floor(trim_code) | trim_fault < 0 | trim_fault > 1
   echo "trim failed: the tester returned code $&trim_code"
   quit 1
 end

@@ -129,7 +129,8 @@ module sieve_trim_tester #(
       trim_search(found, failed);
       iin <= 0.0;
       busy <= 1'b0;
-      trim <= aborted || failed ? 5'd0 : found;
+      // a failed part keeps the code found on its pins, for the program to reject it with its reading
+      trim <= aborted ? 5'd0 : found;
       done <= !aborted;
       fault <= !aborted && failed;
 

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// the production trim on the model of one draw: the code found is written as an ngspice raw file
+// the production trim on the model of one draw: the code found and the fault flag are written as an
+// ngspice raw file
 module tester_main;
   localparam int SAMPLE_LIMIT = 400000;
 
@@ -34,12 +35,12 @@ module tester_main;
     start = 1'b1;
     for (int n = 0; n < SAMPLE_LIMIT && done !== 1'b1; n++) @(negedge clk);
     if (done !== 1'b1) $fatal(1, "tester: no result within %0d samples", SAMPLE_LIMIT);
-    if (fault !== 1'b0) $fatal(1, "tester: the part has no trim: a reading gives no single-pole corner, or no code brings it within range");
+    if (fault !== 1'b0) $display("tester: the part fails: a reading gives no single-pole corner, or no code brings it within range");
 
     file = $fopen(code_file, "w");
     if (file == 0) $fatal(1, "tester: cannot write %s", code_file);
-    $fwrite(file, "Title: tester\nDate: -\nPlotname: tester\nFlags: real\nNo. Variables: 1\nNo. Points: 1\n");
-    $fwrite(file, "Variables:\n\t0\ttester_code\tnotype\nValues:\n 0\t%0d\n\n", trim);
+    $fwrite(file, "Title: tester\nDate: -\nPlotname: tester\nFlags: real\nNo. Variables: 2\nNo. Points: 1\n");
+    $fwrite(file, "Variables:\n\t0\ttester_code\tnotype\n\t1\ttester_fault\tnotype\nValues:\n 0\t%0d\n\t%0d\n\n", trim, fault);
     $fclose(file);
     $display("tester code %0d", trim);
     $finish;

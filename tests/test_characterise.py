@@ -136,6 +136,7 @@ def test_known_figures_are_read_back(tmp_path):
     distance = sorted((abs(corner - 20e3), code) for code, corner in enumerate(corners))
     assert distance[1][0] - distance[0][0] > 0.002 * 20e3
     assert int(printed["trim_code"]) == distance[0][1]
+    assert printed["tester_fault"] == "0"
 
     # the row's own temperature and supply come back, with the code found on the pins
     assert float(printed["row_temp"]) == pytest.approx(85.0)
@@ -150,10 +151,10 @@ def test_corner_misplaced_by_two_is_seen(tmp_path):
     figures = read_params(tmp_path / "model_params.txt")
     assert figures["c_20k_1"] == pytest.approx(2 * SECTIONS["20"]["cap_f"], rel=1e-3)
 
-    # no code brings such a part to 20 kHz, so the tester fails it and the bench stops
-    assert result.returncode != 0
+    # no code brings such a part to 20 kHz: the tester fails it and leaves the highest code on its pins
+    assert result.returncode == 0, result.stdout[-3000:]
     assert "no code brings it within range" in result.stdout
-    assert "trim_code" not in printed
+    assert printed["tester_fault"] == "1" and printed["trim_code"] == "31"
 
 
 def test_a_section_with_no_mirror_pole_fails(tmp_path):
