@@ -250,3 +250,19 @@ A tester bench that read the last part's result
 The tester's self-checking bench first raised start and waited for done, which was still high from the
 previous part, so it read the old code for every part after the first and reported 29 failures of 32.
 It now waits for busy before it waits for done.
+
+Noise draws that did not move on
+--------------------------------
+The model's noise sources first drew their normals through a package task with the generator state as an
+inout argument. Under Verilator 5.046 the state was not written back in the noise source module unless a
+bench referred to it from outside, so every sample drew the same numbers: a white source came out as a
+constant and the output noise at tt read 3.6e-6 V² against the 4.5e-9 V² its density gives. The generator
+is now a pure function of the state, which the module moves on itself; the measured and predicted noise
+variances then agree within 0.4 % over 0.5 s of model time at tt.
+
+A failed part stopped the bench
+-------------------------------
+When the tester first failed a part out of the code range, it stopped with an error and the bench gave no
+figure. The planted 20 kHz capacitor slip then stopped the trim bench at the fast corner instead of
+failing the trim row. The task now keeps the code it found on the pins with its fault flag, the benches
+print the flag and judge the part at that code, and the slip fails the trim row at every corner.

@@ -73,13 +73,15 @@ def table(limits, values, run):
         "   :header-rows: 1",
         "",
         "   * - Row",
+        "     - What it holds",
         "     - Limit",
         "     - Unit",
     ]
     lines += [f"     - {corner}" for corner in CORNERS]
     for row in limits["spec"]:
         found = values.get(row["name"], {})
-        lines += [f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}", f"     - {limit_text(row)}",
+        lines += [f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}", f"     - {row.get('about', '')}",
+                  f"     - {limit_text(row)}",
                   f"     - {row.get('unit', '') or 'count'}"]
         for corner in CORNERS:
             named = row.get("corners")
