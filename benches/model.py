@@ -9,7 +9,7 @@ import numpy as np
 
 from macro_deck import CHANNELS, ROOT, Macro, MeasurementError, check_build, environment
 from corner import error_percent
-from noise import BOLTZMANN, feedback_xhigh_resistors
+from noise import feedback_copies, feedback_resistance, feedback_xhigh_resistors, xhigh_a2_hz
 
 MODEL_BENCH = os.path.join(ROOT, "build", "model", "model_bench")
 PARAMS = "model_params.txt"
@@ -64,20 +64,16 @@ def fit_density(frequency, power, scale):
     return best
 
 
-def characterise_noise_and_supply(macro, resistor_count):
+def characterise_noise_and_supply(macro, resistors):
     """Noise figures and supply gains at the tester's code, as lines of the model's parameters, and each
     channel's output noise over the noise band on the transistors."""
-    macro.session.run("op")
-    xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(resistor_count))
-    feedback_ohm = macro.session.scalar("v(feedback_copy)") / 1e-6
-    # the xhigh_po bodies are silent in ngspice, so their 4kT/R is added through Rf by hand
-    xhigh_a2_hz = 4 * BOLTZMANN * (macro.temp + 273.15) * xhigh_ohm / feedback_ohm ** 2
+    xhigh = xhigh_a2_hz(*feedback_resistance(macro, resistors), macro.temp)
 
     macro.session.run("ac lin 1 1e3 1e3")
     tia_ohm = abs(macro.probe("v(xdut.vtia) - v(vref)"))
     frequency, tia, _ = noise_sweep(macro, "v(xdut.vtia,vref)")
     white, flicker, rise = fit_density(frequency, tia ** 2, tia ** 2)
-    lines = [f"noise_tia_white_a2_hz = {white + xhigh_a2_hz:.12e}", f"noise_tia_flicker_a2 = {flicker:.12e}",
+    lines = [f"noise_tia_white_a2_hz = {white + xhigh:.12e}", f"noise_tia_flicker_a2 = {flicker:.12e}",
              f"noise_tia_rise_a2_hz3 = {rise:.12e}"]
     output_rms = {}
     for channel, (positive, negative, _) in CHANNELS.items():
@@ -118,16 +114,13 @@ def run_model_bench(codes, noise_code):
 def main():
     check_build(MODEL_BENCH)
     resistors = feedback_xhigh_resistors(environment("SIGNOFF_NETLIST"))
-    lines = ["vdd vdd 0 dc {vdd} ac 0", "isensor vref iin dc 0 ac 0"]
-    for index, geometry in enumerate(resistors):
-        lines += [f"xcopy{index} copy{index} 0 0 sky130_fd_pr__res_xhigh_po {geometry}", f"icopy{index} 0 copy{index} dc 1u"]
-    lines += ["xfeedback_copy feedback_copy 0 0 sieve_tia_feedback", "ifeedback_copy 0 feedback_copy dc 1u"]
+    lines = ["vdd vdd 0 dc {vdd} ac 0", "isensor vref iin dc 0 ac 0"] + feedback_copies(resistors)
 
     # characterised at the row's own temperature and supply; the tester then runs on that model
     macro = Macro("field-sieve model against transistors", lines, characterise_at_row=True)
     found = macro.code
     print(f"trim_code = {found}")
-    figures, transistor_noise = characterise_noise_and_supply(macro, len(resistors))
+    figures, transistor_noise = characterise_noise_and_supply(macro, resistors)
     with open(PARAMS, "a") as handle:
         handle.write("\n".join(figures) + "\n")
 

@@ -27,6 +27,26 @@ def feedback_xhigh_resistors(netlist_path):
     return found
 
 
+def feedback_copies(resistors):
+    """Deck lines that copy each xhigh_po of the feedback alone, and the feedback cell whole, each read at 1 uA."""
+    lines = []
+    for index, geometry in enumerate(resistors):
+        lines += [f"xcopy{index} copy{index} 0 0 sky130_fd_pr__res_xhigh_po {geometry}", f"icopy{index} 0 copy{index} dc 1u"]
+    return lines + ["xfeedback_copy feedback_copy 0 0 sieve_tia_feedback", "ifeedback_copy 0 feedback_copy dc 1u"]
+
+
+def feedback_resistance(macro, resistors):
+    """The feedback's xhigh_po share and its whole resistance in ohm, from an operating point of the copies."""
+    macro.session.run("op")
+    xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(len(resistors)))
+    return xhigh_ohm, macro.session.scalar("v(feedback_copy)") / 1e-6
+
+
+def xhigh_a2_hz(xhigh_ohm, feedback_ohm, temp):
+    """The xhigh_po bodies are silent in ngspice, so their 4kT/R is referred to the input through Rf by hand."""
+    return 4 * BOLTZMANN * (temp + 273.15) * xhigh_ohm / feedback_ohm ** 2
+
+
 def spectrum_plot(total_plot):
     """The density plot that ngspice makes just before the plot of a noise analysis's totals."""
     found = re.fullmatch(r"noise(\d+)", total_plot)
@@ -50,24 +70,15 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     resistors = feedback_xhigh_resistors(environment("SIGNOFF_NETLIST"))
 
-    # each xhigh_po of the feedback is copied alone and read at 1 uA, with the feedback cell whole beside them
-    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 0"]
-    for index, geometry in enumerate(resistors):
-        lines += [f"xcopy{index} copy{index} 0 0 sky130_fd_pr__res_xhigh_po {geometry}", f"icopy{index} 0 copy{index} dc 1u"]
-    lines += ["xfeedback_copy feedback_copy 0 0 sieve_tia_feedback", "ifeedback_copy 0 feedback_copy dc 1u"]
+    lines = ["vdd vdd 0 {vdd}", "isensor vref iin dc 0 ac 0"] + feedback_copies(resistors)
     macro = Macro("field-sieve input-referred noise", lines)
     print(f"trim_code = {macro.code}")
-
-    macro.session.run("op")
-    xhigh_ohm = sum(macro.session.scalar(f"v(copy{index})") / 1e-6 for index in range(len(resistors)))
-    feedback_ohm = macro.session.scalar("v(feedback_copy)") / 1e-6
+    xhigh_ohm, feedback_ohm = feedback_resistance(macro, resistors)
 
     plot = macro.session.run(f"noise v(out100p,out100n) isensor dec 20 {START_HZ} {STOP_HZ}")
     simulated = macro.session.scalar(f"{plot}.inoise_total")
 
-    # the xhigh_po bodies are silent in ngspice, so their 4kT/R is referred through Rf by hand
-    kelvin = temp + 273.15
-    xhigh_density = math.sqrt(4 * BOLTZMANN * kelvin * xhigh_ohm) / feedback_ohm
+    xhigh_density = math.sqrt(xhigh_a2_hz(xhigh_ohm, feedback_ohm, temp))
     xhigh = xhigh_density * math.sqrt(STOP_HZ - START_HZ)
     total = math.hypot(simulated, xhigh)
 
