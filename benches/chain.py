@@ -15,3 +15,8 @@ for section in ("d3", "d20", "d100"):
     print(f"{section[1:]} kHz section")
     print(f"z1k_dbohm = {20 * math.log10(low / TONE_AMPLITUDE):.3f}")
     print(f"z30k_dbohm_{section[1:]}k = {20 * math.log10(high / TONE_AMPLITUDE):.3f}")
+
+table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "chain_100.dat"))
+passband = abs(tone_phasor(table["time"], table["d500"], 100.0, periods=1))
+print("500 Hz section")
+print(f"z100_dbohm = {20 * math.log10(passband / TONE_AMPLITUDE):.3f}")

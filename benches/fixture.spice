@@ -1,5 +1,5 @@
 * macro under test
-xdut iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p out100n vdd 0 field_sieve
+xdut iin vref trim4 trim3 trim2 trim1 trim0 out500p out500n out3p out3n out20p out20n out100p out100n vdd 0 field_sieve
 
 * sensor body, its fluctuation current is the deck's own source
 rsensor iin vref 10meg
@@ -27,6 +27,8 @@ rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
 * adc input loads
+cload500p out500p 0 0.5p
+cload500n out500n 0 0.5p
 cload3p out3p 0 0.5p
 cload3n out3n 0 0.5p
 cload20p out20p 0 0.5p

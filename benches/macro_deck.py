@@ -8,12 +8,13 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from corner import MeasurementError, check_passband, corner_frequency  # noqa: E402
 from spice import Session  # noqa: E402
 
-PARENT_CELLS = ("sieve_tia", "sieve_lowpass_3k", "sieve_lowpass_20k", "sieve_lowpass_100k", "field_sieve")
+PARENT_CELLS = ("sieve_tia", "sieve_lowpass_500", "sieve_lowpass_3k", "sieve_lowpass_20k", "sieve_lowpass_100k", "field_sieve")
 
 CHANNELS = {
     "3k": ("out3p", "out3n", 3e3),
     "20k": ("out20p", "out20n", 20e3),
     "100k": ("out100p", "out100n", 100e3),
+    "500": ("out500p", "out500n", 500.0),
 }
 
 

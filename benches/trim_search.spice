@@ -6,6 +6,8 @@
 
 * characterisation stimuli, off outside it
 itrim vref iin dc 0 ac 0
+ichar500p 0 out500p dc 0 ac 0
+ichar500n out500n 0 dc 0 ac 0
 ichar3p 0 out3p dc 0 ac 0
 ichar3n out3n 0 dc 0 ac 0
 ichar20p 0 out20p dc 0 ac 0
@@ -49,7 +51,7 @@ print temp_c >> $trim_params
 print vdd_v >> $trim_params
 print fit_codes >> $trim_params
 
-* the grid's points 0, 30, 38 and 45 are 10 Hz, 10 kHz, 63.1 kHz and 316 kHz
+* the grid's points 0, 22, 30, 38 and 45 are 10 Hz, 1.58 kHz, 10 kHz, 63.1 kHz and 316 kHz
 let trim_index = 0
 foreach trim_code 0 16 31
   foreach trim_bit 0 1 2 3 4
@@ -74,51 +76,60 @@ foreach trim_code 0 16 31
   let gain_3k_{$&trim_index} = real((v(out3p) - v(out3n))[0]/trim_z[0])
   let gain_20k_{$&trim_index} = real((v(out20p) - v(out20n))[0]/trim_z[0])
   let gain_100k_{$&trim_index} = real((v(out100p) - v(out100n))[0]/trim_z[0])
+  let gain_500_{$&trim_index} = real((v(out500p) - v(out500n))[0]/trim_z[0])
   let trim_passband_db = 20*log10(abs(trim_r))
   if trim_passband_db < 110 | trim_passband_db > 130
     echo "trim failed: the TIA passes $&trim_passband_db dBOhm at code $trim_code, so its operating point is false"
     quit 1
   end
   let code_{$&trim_index} = $trim_code
-  foreach trim_name code tia_r_ohm tia_a1_s tia_a2_s2 gain_3k gain_20k gain_100k
+  foreach trim_name code tia_r_ohm tia_a1_s tia_a2_s2 gain_3k gain_20k gain_100k gain_500
     print {$trim_name}_{$&trim_index} >> $trim_params
   end
   alter itrim ac = 0
 
   * each section's output admittance: Gm at 10 Hz, then the node capacitance and the mirror pole
   * from one point above the corner, for Y = Gm/(1 + j f/fm) + j 2 pi f C
-  foreach trim_side 3p 3n 20p 20n 100p 100n
+  foreach trim_side 500p 500n 3p 3n 20p 20n 100p 100n
     alter ichar$trim_side ac = 1
   end
   ac dec 10 10 1meg
-  foreach trim_section 3 20 100
-    if $trim_section eq 3
+  * the point is a little above each corner; the 500 Hz channel has no k in its name
+  foreach trim_section 500 3k 20k 100k
+    if $trim_section eq 500
+      set trim_node = 500
+      let trim_point = 22
+    end
+    if $trim_section eq 3k
+      set trim_node = 3
       let trim_point = 30
     end
-    if $trim_section eq 20
+    if $trim_section eq 20k
+      set trim_node = 20
       let trim_point = 38
     end
-    if $trim_section eq 100
+    if $trim_section eq 100k
+      set trim_node = 100
       let trim_point = 45
     end
-    let trim_y = 2/(v(out{$trim_section}p) - v(out{$trim_section}n))
+    let trim_y = 2/(v(out{$trim_node}p) - v(out{$trim_node}n))
     let trim_gm = real(trim_y[0])
     let trim_above = trim_y[trim_point]
     let trim_fa = real(frequency[trim_point])
     if trim_gm <= 0 | real(trim_above) <= 0 | real(trim_above) > trim_gm*(1 - 1e-6)
-      echo "trim failed: the $trim_section kHz section's output admittance does not fit one transconductor with a mirror pole"
+      echo "trim failed: the $trim_section section's output admittance does not fit one transconductor with a mirror pole"
       quit 1
     end
     let trim_x = sqrt(trim_gm/real(trim_above) - 1)
-    let gm_{$trim_section}k_{$&trim_index} = trim_gm
-    let mirror_hz_{$trim_section}k_{$&trim_index} = trim_fa/trim_x
-    let c_{$trim_section}k_{$&trim_index} = (imag(trim_above) + trim_gm*trim_x/(1 + trim_x^2))/(2*pi*trim_fa)
+    let gm_{$trim_section}_{$&trim_index} = trim_gm
+    let mirror_hz_{$trim_section}_{$&trim_index} = trim_fa/trim_x
+    let c_{$trim_section}_{$&trim_index} = (imag(trim_above) + trim_gm*trim_x/(1 + trim_x^2))/(2*pi*trim_fa)
   end
-  foreach trim_side 3p 3n 20p 20n 100p 100n
+  foreach trim_side 500p 500n 3p 3n 20p 20n 100p 100n
     alter ichar$trim_side ac = 0
   end
 
-  foreach trim_name gm_3k gm_20k gm_100k c_3k c_20k c_100k mirror_hz_3k mirror_hz_20k mirror_hz_100k
+  foreach trim_name gm_3k gm_20k gm_100k gm_500 c_3k c_20k c_100k c_500 mirror_hz_3k mirror_hz_20k mirror_hz_100k mirror_hz_500
     print {$trim_name}_{$&trim_index} >> $trim_params
   end
   let trim_index = trim_index + 1

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// the TIA and the three sections as characterised from the transistors at one corner and draw:
+// the TIA and the four sections as characterised from the transistors at one corner and draw:
 //   vtia = R iin / (1 + a1 s + a2 s^2)
 //   out_k = A_k vtia / (1 + s C_k/Gm_k + s^2 C_k/(Gm_k wm_k)) + P_k vdd_ripple
 // with 1/Gm, 1/wm, a2 and the rest quadratic in the code through the fit codes
@@ -12,7 +12,8 @@ module field_sieve_model (
   input  logic       noise_on,
   output real        out3,
   output real        out20,
-  output real        out100
+  output real        out100,
+  output real        out500
 );
   import sieve_model_pkg::*;
 
@@ -46,7 +47,7 @@ module field_sieve_model (
   real mirror_hz [CHANNELS];
 
   function automatic string channel_name(input int channel);
-    return channel == 0 ? "3k" : channel == 1 ? "20k" : "100k";
+    return channel == 0 ? "3k" : channel == 1 ? "20k" : channel == 2 ? "100k" : "500";
   endfunction
 
   function automatic string figure_name(input figure_e kind);
@@ -251,6 +252,7 @@ module field_sieve_model (
   assign out3 = section_out[0] + (has_supply ? supply_v_v[0] * vdd_ripple : 0.0);
   assign out20 = section_out[1] + (has_supply ? supply_v_v[1] * vdd_ripple : 0.0);
   assign out100 = section_out[2] + (has_supply ? supply_v_v[2] * vdd_ripple : 0.0);
+  assign out500 = section_out[3] + (has_supply ? supply_v_v[3] * vdd_ripple : 0.0);
 
   // the sampled model's own responses at the present code, for predictions and checks
   function automatic real section_response_sq(input int channel, input real hz);
@@ -268,7 +270,8 @@ module field_sieve_model (
     case (channel)
       0: own = section[0].source.psd(hz);
       1: own = section[1].source.psd(hz);
-      default: own = section[2].source.psd(hz);
+      2: own = section[2].source.psd(hz);
+      default: own = section[3].source.psd(hz);
     endcase
     return tia_source.psd(hz) * response_sq(channel, hz) + own * section_response_sq(channel, hz);
   endfunction

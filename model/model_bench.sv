@@ -18,11 +18,11 @@ module model_bench;
 
   field_sieve_model cos_copy (
     .clk(clk), .trim(trim), .iin(drive_cos), .vdd_ripple(0.0), .noise_on(1'b0),
-    .out3(out_cos[0]), .out20(out_cos[1]), .out100(out_cos[2])
+    .out3(out_cos[0]), .out20(out_cos[1]), .out100(out_cos[2]), .out500(out_cos[3])
   );
   field_sieve_model sin_copy (
     .clk(clk), .trim(trim), .iin(drive_sin), .vdd_ripple(0.0), .noise_on(1'b0),
-    .out3(out_sin[0]), .out20(out_sin[1]), .out100(out_sin[2])
+    .out3(out_sin[0]), .out20(out_sin[1]), .out100(out_sin[2]), .out500(out_sin[3])
   );
 
   always #125 clk = ~clk;

@@ -17,11 +17,11 @@ module records_bench;
   logic [4:0] trim = 5'd0;
   real iin = 0.0;
   logic noise_on = 1'b1;
-  real out3, out20, out100;
+  real out3, out20, out100, out500;
 
   field_sieve_model dut (
     .clk(clk), .trim(trim), .iin(iin), .vdd_ripple(0.0), .noise_on(noise_on),
-    .out3(out3), .out20(out20), .out100(out100)
+    .out3(out3), .out20(out20), .out100(out100), .out500(out500)
   );
 
   string record_path, response_path, params_path;
@@ -49,18 +49,23 @@ module records_bench;
     #1;
   endtask
 
+  task automatic write_point(input real hz);
+    $fwrite(response, "%.9e", hz);
+    for (int channel = 0; channel < CHANNELS; channel++) $fwrite(response, " %.9e", dut.response_sq(channel, hz));
+    for (int channel = 0; channel < CHANNELS; channel++) $fwrite(response, " %.9e", dut.noise_psd(channel, hz));
+    $fwrite(response, "\n");
+  endtask
+
   task automatic write_response();
     real hz;
-    $fwrite(response, "frequency response_3k response_20k response_100k noise_3k noise_20k noise_100k\n");
+    $fwrite(response, "frequency response_3k response_20k response_100k response_500 noise_3k noise_20k noise_100k noise_500\n");
     for (int point = 0; GRID_LOW_HZ * 10.0 ** (real'(point) / POINTS_PER_DECADE) < SAMPLE_HZ / 2.0; point++) begin
       hz = GRID_LOW_HZ * 10.0 ** (real'(point) / POINTS_PER_DECADE);
-      $fwrite(response, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", hz, dut.response_sq(0, hz), dut.response_sq(1, hz),
-              dut.response_sq(2, hz), dut.noise_psd(0, hz), dut.noise_psd(1, hz), dut.noise_psd(2, hz));
+      write_point(hz);
     end
     // the Nyquist frequency closes the grid, so the prediction's band is covered
     hz = SAMPLE_HZ / 2.0;
-    $fwrite(response, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", hz, dut.response_sq(0, hz), dut.response_sq(1, hz),
-            dut.response_sq(2, hz), dut.noise_psd(0, hz), dut.noise_psd(1, hz), dut.noise_psd(2, hz));
+    write_point(hz);
   endtask
 
   initial begin
@@ -85,13 +90,13 @@ module records_bench;
     record = $fopen(record_path, "w");
     if (record == 0) $fatal(1, "records bench: cannot write %s", record_path);
     $fwrite(record, "# model_params %s\n# trim_code %0d\n", params_path, trim);
-    $fwrite(record, "# corner_3k_hz %.6e\n# corner_20k_hz %.6e\n# corner_100k_hz %.6e\n",
-            dut.corner_hz(0), dut.corner_hz(1), dut.corner_hz(2));
+    $fwrite(record, "# corner_3k_hz %.6e\n# corner_20k_hz %.6e\n# corner_100k_hz %.6e\n# corner_500_hz %.6e\n",
+            dut.corner_hz(0), dut.corner_hz(1), dut.corner_hz(2), dut.corner_hz(3));
     $fwrite(record, "# s0_a2_hz %.6e\n# lorentzian_hz %.6e\n# sample_hz %.6e\n# kept_every %0d\n",
             S0_A2_HZ, LORENTZIAN_HZ, SAMPLE_HZ, keep);
     $fwrite(record, "# samples %0d\n# source_seed %0d\n# model_seed %0d\n# noise_on %0d\n",
             samples, source_seed, model_seed, noise_on);
-    $fwrite(record, "time out3 out20 out100\n");
+    $fwrite(record, "time out3 out20 out100 out500\n");
 
     // exact first-order update at fL, started from its stationary spread
     sigma = $sqrt(S0_A2_HZ * PI * LORENTZIAN_HZ / 2.0);
@@ -106,7 +111,7 @@ module records_bench;
       iin = current;
       #(HALF_PERIOD_NS) clk = 1'b1;
       #(HALF_PERIOD_NS) clk = 1'b0;
-      if (sample % keep == 0) $fwrite(record, "%.9e %.6e %.6e %.6e\n", sample * SAMPLE_S, out3, out20, out100);
+      if (sample % keep == 0) $fwrite(record, "%.9e %.6e %.6e %.6e %.6e\n", sample * SAMPLE_S, out3, out20, out100, out500);
       draw = normal_after(source_state);
       source_state += 2 * SPLITMIX_STEP;
       current = decay * current + spread * draw;

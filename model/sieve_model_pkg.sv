@@ -5,7 +5,7 @@ package sieve_model_pkg;
   localparam real PI = 3.14159265358979323846;
   localparam real SAMPLE_HZ = 4.0e6;
   localparam real SAMPLE_S = 1.0 / SAMPLE_HZ;
-  localparam int CHANNELS = 3;
+  localparam int CHANNELS = 4;
   localparam int FIT_MAX = 8;
 
   typedef enum int {PHI11, PHI12, PHI21, PHI22, GAMMA1, GAMMA2} coefficient_e;

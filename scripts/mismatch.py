@@ -12,7 +12,7 @@ import sys
 
 from corner import MeasurementError
 
-CHANNELS = ("3k", "20k", "100k")
+CHANNELS = ("3k", "20k", "100k", "500")
 CORNERS = ("tt", "slow", "fast")
 CONFIG = "signoff/fieldsieve.toml"
 RUN_FOLDER = re.compile(r"_sample_(\d+)$")

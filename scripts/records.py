@@ -15,10 +15,10 @@ CORNERS = ("tt", "slow", "fast")
 PARAMS = "tests/cases/model_params_{corner}.txt"
 
 # record column, response table suffix, name in the document
-CHANNELS = (("out3", "3k", "3 kHz"), ("out20", "20k", "20 kHz"), ("out100", "100k", "100 kHz"))
+CHANNELS = (("out3", "3k", "3 kHz"), ("out20", "20k", "20 kHz"), ("out100", "100k", "100 kHz"), ("out500", "500", "500 Hz"))
 
-# nearly forty time constants of the 3 kHz section
-SETTLE_SECONDS = 2e-3
+# about thirty time constants of the 500 Hz section
+SETTLE_SECONDS = 10e-3
 
 
 class Outcome:

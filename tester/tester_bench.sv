@@ -20,8 +20,8 @@ module tester_bench;
   logic [4:0] trim;
   logic [4:0] reference_trim = 5'd0;
   logic busy, done, fault;
-  real iin, out3, out20, out100;
-  real reference_out3, reference_out20, reference_out100;
+  real iin, out3, out20, out100, out500;
+  real reference_out3, reference_out20, reference_out100, reference_out500;
 
   int failures = 0;
   int mismatches = 0;
@@ -33,13 +33,13 @@ module tester_bench;
 
   field_sieve_model model (
     .clk(clk), .trim(trim), .iin(iin), .vdd_ripple(0.0), .noise_on(1'b0),
-    .out3(out3), .out20(out20), .out100(out100)
+    .out3(out3), .out20(out20), .out100(out100), .out500(out500)
   );
 
   // a second copy of the same part, whose code the bench sets to read the model's own corners
   field_sieve_model reference (
     .clk(clk), .trim(reference_trim), .iin(0.0), .vdd_ripple(0.0), .noise_on(1'b0),
-    .out3(reference_out3), .out20(reference_out20), .out100(reference_out100)
+    .out3(reference_out3), .out20(reference_out20), .out100(reference_out100), .out500(reference_out500)
   );
 
   sieve_trim_tester tester (

@@ -10,11 +10,11 @@ module tester_main;
   logic start = 1'b0;
   logic [4:0] trim;
   logic busy, done, fault;
-  real iin, out3, out20, out100;
+  real iin, out3, out20, out100, out500;
 
   field_sieve_model model (
     .clk(clk), .trim(trim), .iin(iin), .vdd_ripple(0.0), .noise_on(1'b0),
-    .out3(out3), .out20(out20), .out100(out100)
+    .out3(out3), .out20(out20), .out100(out100), .out500(out500)
   );
 
   sieve_trim_tester tester (
