@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuits and benches were built, with its cause and the fix that
-closed it. Figures name the bench and corner that showed them, all on the schematic.
+closed it. Figures name the bench and corner that showed them, and say whether they came from the
+schematic or from an extracted layout.
 
 Opamp second stage starved its load mirror
 ------------------------------------------
@@ -75,7 +76,7 @@ Output mirror mismatch
 Output units of W = 1 um, L = 20 um gave 0.6 % sigma between outputs, which adds straight to the
 section-to-section trim error. Stacks of four W = 4 um, L = 20 um devices per unit brought it to 0.13 to
 0.25 %. The short units used for IBOPA carry about 13 % more than the stacked units at the same W/L, so
-that output is nine short units and its ratio to the others still moves from 4.9 to 5.3 over the corners.
+that output is twelve short units and its ratio to the others still moves from 4.9 to 5.3 over the corners.
 
 Section tails in triode at the slow corner
 ------------------------------------------
@@ -188,7 +189,7 @@ at slow and +4.73 % at fast, and fast draws landed on codes 0 to 8 (trim bench w
 The section-to-section sigma came mostly from the output mirrors and the single-device diodes and tails,
 and the draw's common shift from the bias reference device and the core PMOS pair. The diodes, tails,
 reference, K and output-copy devices and the core PMOS pair now have four times their area at the same
-W/L, and every channel's mean plus or minus three sigma lies within -3.23 to +2.73 % (make mismatch,
+W/L, and every channel's mean plus or minus three sigma lies within -3.18 to +2.71 % (make mismatch,
 extracted bias and 3 kHz section).
 
 Operating points lost to an undamped Newton step
