@@ -28,7 +28,7 @@ let h100 = v(out100p) - v(out100n)
 let h500 = v(out500p) - v(out500n)
 set wr_singlescale
 set wr_vecnames
-wrdata response.dat h500 h3 h20 h100
+wrdata response.dat h3 h20 h100 h500
 
 let h3_db = db(h3)
 let h20_db = db(h20)

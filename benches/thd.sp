@@ -22,7 +22,7 @@ let d100 = v(out100p) - v(out100n)
 let d500 = v(out500p) - v(out500n)
 set wr_singlescale
 set wr_vecnames
-wrdata thd.dat d500 d3 d20 d100
+wrdata thd.dat d3 d20 d100 d500
 let amplitude_uapp = 2e6*tone_peak
 echo "amplitude_uapp = $&amplitude_uapp"
 .endc

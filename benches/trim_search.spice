@@ -51,7 +51,8 @@ print temp_c >> $trim_params
 print vdd_v >> $trim_params
 print fit_codes >> $trim_params
 
-* the grid's points 0, 22, 30, 38 and 45 are 10 Hz, 1.58 kHz, 10 kHz, 63.1 kHz and 316 kHz
+* the grid's points 0, 32, 40, 48 and 55 are 1 Hz, 1.58 kHz, 10 kHz, 63.1 kHz and 316 kHz; the passband is
+* read at 1 Hz, where the 500 Hz section is still flat to 2e-6
 let trim_index = 0
 foreach trim_code 0 16 31
   foreach trim_bit 0 1 2 3 4
@@ -61,15 +62,15 @@ foreach trim_code 0 16 31
 
   * TIA transimpedance, its second-order terms, and each section's passband gain
   alter itrim ac = 1
-  ac dec 10 10 1meg
-  if abs(frequency[0] - 10) > 1e-6 | abs(frequency[45] - 316227.766) > 1
+  ac dec 10 1 1meg
+  if abs(frequency[0] - 1) > 1e-6 | abs(frequency[55] - 316227.766) > 1
     echo "trim failed: the characterisation grid missed its points"
     quit 1
   end
   let trim_z = v(xdut.vtia) - v(vref)
   let trim_r = real(trim_z[0])
-  let trim_w = 2*pi*real(frequency[45])
-  let trim_ratio = trim_r/trim_z[45]
+  let trim_w = 2*pi*real(frequency[55])
+  let trim_ratio = trim_r/trim_z[55]
   let tia_r_ohm_{$&trim_index} = trim_r
   let tia_a1_s_{$&trim_index} = imag(trim_ratio)/trim_w
   let tia_a2_s2_{$&trim_index} = (1 - real(trim_ratio))/trim_w^2
@@ -93,24 +94,24 @@ foreach trim_code 0 16 31
   foreach trim_side 500p 500n 3p 3n 20p 20n 100p 100n
     alter ichar$trim_side ac = 1
   end
-  ac dec 10 10 1meg
+  ac dec 10 1 1meg
   * the point is a little above each corner; the 500 Hz channel has no k in its name
   foreach trim_section 500 3k 20k 100k
     if $trim_section eq 500
       set trim_node = 500
-      let trim_point = 22
+      let trim_point = 32
     end
     if $trim_section eq 3k
       set trim_node = 3
-      let trim_point = 30
+      let trim_point = 40
     end
     if $trim_section eq 20k
       set trim_node = 20
-      let trim_point = 38
+      let trim_point = 48
     end
     if $trim_section eq 100k
       set trim_node = 100
-      let trim_point = 45
+      let trim_point = 55
     end
     let trim_y = 2/(v(out{$trim_node}p) - v(out{$trim_node}n))
     let trim_gm = real(trim_y[0])

@@ -16,7 +16,9 @@ import numpy as np  # noqa: E402
 
 from waves import read_table  # noqa: E402
 
-CHANNELS = (("h3", "3 kHz"), ("h20", "20 kHz"), ("h100", "100 kHz"))
+CHANNELS = (("h500", "500 Hz", 500.0), ("h3", "3 kHz", 3e3), ("h20", "20 kHz", 20e3), ("h100", "100 kHz", 100e3))
+# the gain row's window about 1 MOhm
+WINDOW_DBOHM = (118.0, 122.0)
 STYLES = {"tt": "-", "slow": "--", "fast": ":"}
 
 
@@ -24,9 +26,13 @@ def main(output, build):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner, style in STYLES.items():
         table = read_table(pathlib.Path(build) / corner / "spec" / "ac" / corner / "response.dat")
-        for (name, label), color in zip(CHANNELS, ("C0", "C1", "C2")):
+        for (name, label, _), color in zip(CHANNELS, ("C3", "C0", "C1", "C2")):
             axes.semilogx(table["frequency"], 20 * np.log10(np.abs(table[name])), style, color=color,
                           label=f"{label} {corner}" if corner == "tt" else None)
+    axes.axhspan(*WINDOW_DBOHM, color="grey", alpha=0.2, linewidth=0, label="gain window, 118 to 122 dBΩ")
+    for (_, _, target), color in zip(CHANNELS, ("C3", "C0", "C1", "C2")):
+        axes.plot([target], [117.0], "v", color=color, markersize=6)
+    axes.plot([], [], "v", color="k", label="target -3 dB frequencies")
     axes.set_xlim(10, 1e7)
     axes.set_ylim(60, 125)
     axes.set_xlabel("frequency (Hz)")

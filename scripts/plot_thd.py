@@ -15,7 +15,8 @@ from corner import MeasurementError, finite_number  # noqa: E402
 
 CONFIG = "signoff/fieldsieve.toml"
 CORNERS = ("tt", "slow", "fast")
-SECTIONS = ("3k", "20k", "100k")
+SECTIONS = ("3k", "20k", "100k", "500")
+NAMES = {"3k": "3 kHz", "20k": "20 kHz", "100k": "100 kHz", "500": "500 Hz"}
 AMPLITUDES_UAPP = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
 LIMIT_PCT = 3.0
 ROW_UAPP = 0.2
@@ -99,9 +100,9 @@ def plot(path, table):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, style in zip(CORNERS, ("-", "--", ":")):
         amplitudes = [amplitude for amplitude, _ in table[corner]]
-        for index, (section, color) in enumerate(zip(SECTIONS, ("C0", "C1", "C2"))):
+        for index, (section, color) in enumerate(zip(SECTIONS, ("C0", "C1", "C2", "C3"))):
             axes.plot(amplitudes, [values[index] for _, values in table[corner]], style, color=color, marker=".",
-                      label=f"{section[:-1]} kHz section" if corner == "tt" else None)
+                      label=f"{NAMES[section]} section" if corner == "tt" else None)
     axes.axhline(LIMIT_PCT, color="k", linewidth=0.8, label=f"limit, {LIMIT_PCT:g} %")
     axes.axvline(ROW_UAPP, color="grey", linewidth=0.8, linestyle="-.", label=f"row's amplitude, {ROW_UAPP:g} µApp")
     axes.set_yscale("log")
@@ -132,7 +133,7 @@ def main(argv=None):
 
     table = read_sweep(options.out)
     for corner in CORNERS:
-        levels = [f"{section[:-1]} kHz {crossing(table[corner], index):.3f}" for index, section in enumerate(SECTIONS)]
+        levels = [f"{NAMES[section]} {crossing(table[corner], index):.3f}" for index, section in enumerate(SECTIONS)]
         print(f"{corner}: THD reaches {LIMIT_PCT:g} % at " + ", ".join(levels) + " uApp")
     write_csv(options.csv, table, command, datetime.date.today().isoformat())
     plot(options.png, table)

@@ -9,7 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from corner import MeasurementError, finite_number  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-SECTIONS = ("3k", "20k", "100k")
+SECTIONS = ("3k", "20k", "100k", "500")
+NAMES = {"3k": "3 kHz", "20k": "20 kHz", "100k": "100 kHz", "500": "500 Hz"}
 HEADER = ["corner", "sample", "draw", "code"] + [f"err_{section}_pct" for section in SECTIONS] + ["failure"]
 LIMIT_PCT = 4.0
 
@@ -63,11 +64,11 @@ def main(output, table):
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for position, corner in enumerate(corners):
-        for offset, section, color in zip((-0.25, 0.0, 0.25), SECTIONS, ("C0", "C1", "C2")):
+        for offset, section, color in zip((-0.3, -0.1, 0.1, 0.3), SECTIONS, ("C0", "C1", "C2", "C3")):
             values = errors[corner][section]
-            places = position + offset + spread.uniform(-0.08, 0.08, len(values))
+            places = position + offset + spread.uniform(-0.06, 0.06, len(values))
             axes.plot(places, values, ".", color=color, markersize=4,
-                      label=f"{section[:-1]} kHz" if position == 0 else None)
+                      label=NAMES[section] if position == 0 else None)
     for limit in (-LIMIT_PCT, LIMIT_PCT):
         axes.axhline(limit, color="k", linewidth=0.8)
     axes.axhline(0.0, color="grey", linewidth=0.5)

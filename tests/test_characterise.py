@@ -26,9 +26,9 @@ vtrim3 trim3 0 {{vdd*(floor(code/8) - 2*floor(code/16))}}
 vtrim2 trim2 0 {{vdd*(floor(code/4) - 2*floor(code/8))}}
 vtrim1 trim1 0 {{vdd*(floor(code/2) - 2*floor(code/4))}}
 vtrim0 trim0 0 {{vdd*(code - 2*floor(code/2))}}
-xdut iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p out100n supply stand_in
+xdut iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p out100n out500p out500n supply stand_in
 
-.subckt stand_in iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p out100n supply
+.subckt stand_in iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p out100n out500p out500n supply
 bcode level 0 v = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/v(supply)
 vsense iin vref 0
 htia drive vref vsense {r_ohm}
@@ -70,7 +70,13 @@ SECTIONS = {
     "3": {"gm0": 2.4e-7, "cap_f": 20.0e-12, "mirror_hz": 2.5e4},
     "20": {"gm0": 6.0e-7, "cap_f": 7.5e-12, "mirror_hz": 1.8e5},
     "100": {"gm0": 3.6e-6, "cap_f": 8.9e-12, "mirror_hz": 9.5e5},
+    "500": {"gm0": 4.0e-8, "cap_f": 20.0e-12, "mirror_hz": 4.0e3},
 }
+
+
+def suffix(section):
+    """A channel's name in the characterisation: the 500 Hz one has no k."""
+    return section if section == "500" else f"{section}k"
 
 
 def stand_in(tia=TIA, sections=SECTIONS):
@@ -126,10 +132,10 @@ def test_known_figures_are_read_back(tmp_path):
         assert figures[f"tia_a2_s2_{index}"] == pytest.approx(TIA["a2_s2"], rel=1e-3)
         for section, known in SECTIONS.items():
             gm = known["gm0"] / (1 - code / 55)
-            assert figures[f"gm_{section}k_{index}"] == pytest.approx(gm, rel=1e-4)
-            assert figures[f"c_{section}k_{index}"] == pytest.approx(known["cap_f"], rel=1e-3)
-            assert figures[f"mirror_hz_{section}k_{index}"] == pytest.approx(known["mirror_hz"], rel=1e-3)
-            assert figures[f"gain_{section}k_{index}"] == pytest.approx(known["gm0"] / gm, rel=1e-4)
+            assert figures[f"gm_{suffix(section)}_{index}"] == pytest.approx(gm, rel=1e-4)
+            assert figures[f"c_{suffix(section)}_{index}"] == pytest.approx(known["cap_f"], rel=1e-3)
+            assert figures[f"mirror_hz_{suffix(section)}_{index}"] == pytest.approx(known["mirror_hz"], rel=1e-3)
+            assert figures[f"gain_{suffix(section)}_{index}"] == pytest.approx(known["gm0"] / gm, rel=1e-4)
 
     # the tester's code is the one whose 20 kHz corner lies nearest the target, with no near tie here
     corners = [corner_hz(code, "20") for code in range(32)]

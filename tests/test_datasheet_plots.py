@@ -5,9 +5,9 @@ from plot_thd import AMPLITUDES_UAPP, CORNERS, crossing, read_sweep
 from plot_trim import HEADER, read_samples
 
 GOOD_TABLE = ",".join(HEADER) + """
-tt,1,50001,19,0.990,0.845,0.646,
-tt,2,50002,,,,,the run left no log
-fast,1,50001,5,-1.076,-0.039,0.613,
+tt,1,50001,19,0.990,0.845,0.646,0.412,
+tt,2,50002,,,,,,the run left no log
+fast,1,50001,5,-1.076,-0.039,0.613,-0.205,
 """
 
 
@@ -16,7 +16,7 @@ def test_mismatch_table_with_a_failed_sample(tmp_path):
     path.write_text(GOOD_TABLE)
     corners, errors, failed = read_samples(path)
     assert corners == ["tt", "fast"]
-    assert errors["tt"]["20k"] == [0.845] and errors["fast"]["3k"] == [-1.076]
+    assert errors["tt"]["20k"] == [0.845] and errors["fast"]["3k"] == [-1.076] and errors["fast"]["500"] == [-0.205]
     assert failed == {"tt": 1, "slow": 0, "fast": 0}
 
 
@@ -28,7 +28,7 @@ def test_mismatch_table_with_a_failed_sample(tmp_path):
     (",19,", ",19.5,"),
     (",19,", ",32,"),
     (",the run", "0.1,the run"),
-    ("0.646,", "0.646"),
+    ("0.412,", "0.412"),
 ])
 def test_garbled_mismatch_table_fails(tmp_path, change):
     path = tmp_path / "mismatch.csv"
@@ -53,7 +53,7 @@ def write_sweep(folder, skip=None):
             run = folder / "spec" / "thd" / f"{corner}_amplitude_{uapp / 2:g}u"
             run.mkdir(parents=True)
             (run / "run.log").write_text(f"trim_code = 19\namplitude_uapp = {uapp}\n")
-            values = [100 * uapp ** 2, 50 * uapp ** 2, 5 * uapp ** 2]
+            values = [100 * uapp ** 2, 50 * uapp ** 2, 5 * uapp ** 2, 20 * uapp ** 2]
             (run / "post.log").write_text("".join(f"thd_pct = {value:.4f}\n" for value in values))
 
 

@@ -11,6 +11,8 @@ trimmed_fc_hz_20k = 19919.2
 trim_err_pct = -0.404
 trimmed_fc_hz_100k = 99938.9
 trim_err_pct = -0.061
+trimmed_fc_hz_500 = 501.2
+trim_err_pct = 0.240
 """
 
 
@@ -30,14 +32,14 @@ def write_runs(folder, corner, logs):
 def test_known_log():
     code, errors, failure = parse_log(GOOD_LOG)
     assert (code, failure) == (17, None)
-    assert errors == {"3k": 0.144, "20k": -0.404, "100k": -0.061}
+    assert errors == {"3k": 0.144, "20k": -0.404, "100k": -0.061, "500": 0.240}
 
 
 def test_known_statistics(tmp_path):
     write_runs(tmp_path, "tt", {
-        50001: trim_log(16, [1.0, 0.0, -1.0]),
-        50002: trim_log(18, [3.0, 0.0, -3.0]),
-        50003: trim_log(17, [2.0, 0.0, -2.0]),
+        50001: trim_log(16, [1.0, 0.0, -1.0, 0.5]),
+        50002: trim_log(18, [3.0, 0.0, -3.0, 0.5]),
+        50003: trim_log(17, [2.0, 0.0, -2.0, 0.5]),
     })
     summary = statistics(read_corner(tmp_path, "tt", 3))
     assert summary["samples"] == 3 and summary["failed"] == 0
@@ -50,10 +52,10 @@ def test_known_statistics(tmp_path):
 
 def test_crashed_and_missing_runs_stay_as_failures(tmp_path):
     write_runs(tmp_path, "slow", {
-        50001: trim_log(26, [0.5, -0.5, 0.1]),
+        50001: trim_log(26, [0.5, -0.5, 0.1, 0.2]),
         50002: "search step 1: code 16\nbench failed: ac lin 20 1000.0 20000.0: Error: 1.68013e+159, 2 out of range for ^\n",
         50003: None,
-        50004: trim_log(27, [1.5, 0.5, 0.3]),
+        50004: trim_log(27, [1.5, 0.5, 0.3, 0.4]),
     })
     samples = read_corner(tmp_path, "slow", 5)
     failures = [sample.failure for sample in samples if sample.failure]
