@@ -7,6 +7,8 @@ common-mode loop of each low-pass section, from two closed-loop runs so that a d
 .include ../cells/sieve_lowpass_3k.spice
 .include ../cells/sieve_lowpass_20k.spice
 .include ../cells/sieve_lowpass_100k.spice
+.include ../cells/sieve_ota_500.spice
+.include ../cells/sieve_lowpass_500.spice
 
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
@@ -34,7 +36,7 @@ rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
-xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc vdd 0 sieve_bias
+xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc ib500_1 ib500_2 ib500_c vdd 0 sieve_bias
 
 * opamp bias receiver
 xloadopa0 ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the opamp's bias diode, two units
@@ -43,7 +45,7 @@ xloadopa1 ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.
 * each section with its inputs at the reference. the first run drives its cmfb reference and gives
 * the forward path H = vcm/v(cmc). the second pushes a common-mode current into both outputs and gives
 * the cmfb's own gain A = v(cmc)/vcm, so the loop gain -A*H needs no break inside the section.
-.param drive3 = 0 drive20 = 0 drive100 = 0 push3 = 0 push20 = 0 push100 = 0
+.param drive3 = 0 drive20 = 0 drive100 = 0 drive500 = 0 push3 = 0 push20 = 0 push100 = 0 push500 = 0
 rinp3 vref inp3 1k
 rinn3 vref inn3 1k
 vdrive3 drive3 vref dc 0 ac {drive3}
@@ -71,17 +73,28 @@ cload100n outn100 0 0.5p
 ipush100p 0 outp100 dc 0 ac {push100}
 ipush100n 0 outn100 dc 0 ac {push100}
 
+rinp500 vref inp500 1k
+rinn500 vref inn500 1k
+vdrive500 drive500 vref dc 0 ac {drive500}
+xlowpass500 inp500 inn500 drive500 outp500 outn500 ib500_1 ib500_2 ib500_c vdd 0 sieve_lowpass_500
+cload500p outp500 0 0.5p
+cload500n outn500 0 0.5p
+ipush500p 0 outp500 dc 0 ac {push500}
+ipush500n 0 outn500 dc 0 ac {push500}
+
 .control
 let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
 alterparam xhigh_tc = $&tcf
 foreach code 31 0
-  foreach section 3 20 100
+  foreach section 3 20 100 500
     alterparam drive3 = 0
     alterparam drive20 = 0
     alterparam drive100 = 0
     alterparam push3 = 0
     alterparam push20 = 0
     alterparam push100 = 0
+    alterparam drive500 = 0
+    alterparam push500 = 0
     alterparam drive$section = 1
     alterparam code = $code
     reset
@@ -99,7 +112,11 @@ foreach code 31 0
     meas ac fcross when loop_db=0 fall=1
     meas ac phcross find loop_deg at=fcross
     let pm = 180 + phcross
-    echo "code $code, $section kHz section: crossover $&fcross Hz"
+    if $section eq 500
+      echo "code $code, 500 Hz section: crossover $&fcross Hz"
+    else
+      echo "code $code, $section kHz section: crossover $&fcross Hz"
+    end
     echo "pm_deg = $&pm"
   end
 end

@@ -1,4 +1,4 @@
-.subckt sieve_bias TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBOPA IB3K1 IB3K2 IB3KC IB20K1 IB20K2 IB20KC IB100K1 IB100K2 IB100KC VDD VSS
+.subckt sieve_bias TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBOPA IB3K1 IB3K2 IB3KC IB20K1 IB20K2 IB20KC IB100K1 IB100K2 IB100KC IB500_1 IB500_2 IB500_C VDD VSS
 
 * beta multiplier core
 xmref1a md vn mref1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=19 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 0.14 uA, I*R about 75 mV for an overdrive near 150 mV; each stack has the W/L of an input half at four times its area, for matching
@@ -314,5 +314,32 @@ xmib100kc_2a IB100KC vpo mib100kc_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 n
 xmib100kc_2b mib100kc_2_1 vpo mib100kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100kc_2c mib100kc_2_2 vpo mib100kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100kc_2d mib100kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xmib500_1_1a IB500_1 vpo mib500_1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib500_1_1b mib500_1_1_1 vpo mib500_1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_1c mib500_1_1_2 vpo mib500_1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_1d mib500_1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2a IB500_1 vpo mib500_1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2b mib500_1_2_1 vpo mib500_1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2c mib500_1_2_2 vpo mib500_1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2d mib500_1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xmib500_2_1a IB500_2 vpo mib500_2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_1b mib500_2_1_1 vpo mib500_2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_1c mib500_2_1_2 vpo mib500_2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_1d mib500_2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2a IB500_2 vpo mib500_2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2b mib500_2_2_1 vpo mib500_2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2c mib500_2_2_2 vpo mib500_2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2d mib500_2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xmib500_c_1a IB500_C vpo mib500_c_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_1b mib500_c_1_1 vpo mib500_c_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_1c mib500_c_1_2 vpo mib500_c_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_1d mib500_c_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2a IB500_C vpo mib500_c_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2b mib500_c_2_1 vpo mib500_c_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2c mib500_c_2_2 vpo mib500_c_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2d mib500_c_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends sieve_bias

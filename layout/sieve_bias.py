@@ -37,11 +37,14 @@ START_W, START_L, START_DEPTH = 0.42, 20.0, 4
 PAIR_W, PAIR_L = 2.0, 20.0
 OPA_W, OPA_L, OPA_UNITS = 1.0, 20.0, 12
 OUT_W, OUT_L, OUT_DEPTH = 4.0, 20.0, 4
-OUTPUTS = ["IB3K1", "IB3K2", "IB3KC", "IB20K1", "IB20K2", "IB20KC", "IB100K1", "IB100K2", "IB100KC"]
+OUTPUTS = ["IB3K1", "IB3K2", "IB3KC", "IB20K1", "IB20K2", "IB20KC", "IB100K1", "IB100K2", "IB100KC",
+           "IB500_1", "IB500_2", "IB500_C"]
 
 # two halves of each output mirrored about the centre, reference stacks (vpo) spread
-OUTPUT_ROWS = (["dummy", "IB3K1", "IB3K2", "IB3KC", "vpo", "IB20K1", "IB20K2", "IB20KC", "IB100K1", "IB100K2", "vpo", "IB100KC"]
-               + ["IB100KC", "vpo", "IB100K2", "IB100K1", "IB20KC", "IB20K2", "IB20K1", "vpo", "IB3KC", "IB3K2", "IB3K1", "dummy"])
+OUTPUT_ROWS = (["dummy", "IB3K1", "IB3K2", "IB3KC", "IB500_1", "vpo", "IB20K1", "IB20K2", "IB20KC", "IB500_2", "vpo",
+                "IB100K1", "IB100K2", "IB100KC", "IB500_C"]
+               + ["IB500_C", "IB100KC", "IB100K2", "IB100K1", "vpo", "IB500_2", "IB20KC", "IB20K2", "IB20K1", "vpo",
+                  "IB500_1", "IB3KC", "IB3K2", "IB3K1", "dummy"])
 BLOCK_ROWS = 6
 LINES = OUTPUTS + ["IBOPA", "vpo", "vp", "vn"]
 
