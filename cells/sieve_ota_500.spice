@@ -34,10 +34,10 @@ xtail7a tail IB tail7_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as
 xtail7b tail7_1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, copies of the bias core device at its current
-xinp0a mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1522 as=0.1522 pd=1.63 ps=1.63 $ the bias core device at its current, in halves for the common-centroid layout, so gm tracks 1/R
-xinp0b mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xinn0a mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xinn0b mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
+xinp0a mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 $ the bias core device at its current, in halves for the common-centroid layout, so gm tracks 1/R
+xinp0b mp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn0a mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xinn0b mn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
 * division mirrors, 30 to 1 in series-parallel units
 * five diode stacks of four units against one output stack of 24, so every unit runs at one current
@@ -148,36 +148,36 @@ xvbbot vbm vbm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 
 
 * common-mode sources and cascoded sinks
 * the sinks take five times the mirror output and the sources, units of the cmfb diode, the rest,
-* so the common mode settles at the reference by ratio alone. 14 units rather than 15 make up for
-* the sink stack's 7 % over its ideal share of the bias diode.
-xcmp_0 OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54 $ the cmfb diode's unit, 14 in series for 2 I_ref/14
-xcmp_1 cmp_1 CMC cmp_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_2 cmp_2 CMC cmp_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_3 cmp_3 CMC cmp_4 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_4 cmp_4 CMC cmp_5 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_5 cmp_5 CMC cmp_6 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_6 cmp_6 CMC cmp_7 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_7 cmp_7 CMC cmp_8 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_8 cmp_8 CMC cmp_9 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_9 cmp_9 CMC cmp_10 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_10 cmp_10 CMC cmp_11 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_11 cmp_11 CMC cmp_12 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_12 cmp_12 CMC cmp_13 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmp_13 cmp_13 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_0 OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_1 cmn_1 CMC cmn_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_2 cmn_2 CMC cmn_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_3 cmn_3 CMC cmn_4 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_4 cmn_4 CMC cmn_5 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_5 cmn_5 CMC cmn_6 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_6 cmn_6 CMC cmn_7 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_7 cmn_7 CMC cmn_8 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_8 cmn_8 CMC cmn_9 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_9 cmn_9 CMC cmn_10 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_10 cmn_10 CMC cmn_11 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_11 cmn_11 CMC cmn_12 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_12 cmn_12 CMC cmn_13 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xcmn_13 cmn_13 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
+* so the common mode settles at the reference by ratio alone. 14 units rather than the ideal 15,
+* since the sink stack carries about 2 % over its share of the bias diode and the sources 2 % under.
+xcmp_0 OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54 $ the cmfb diode's unit, 14 in series for 2 I_ref/14
+xcmp_1 cmp_1 CMC cmp_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_2 cmp_2 CMC cmp_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_3 cmp_3 CMC cmp_4 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_4 cmp_4 CMC cmp_5 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_5 cmp_5 CMC cmp_6 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_6 cmp_6 CMC cmp_7 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_7 cmp_7 CMC cmp_8 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_8 cmp_8 CMC cmp_9 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_9 cmp_9 CMC cmp_10 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_10 cmp_10 CMC cmp_11 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_11 cmp_11 CMC cmp_12 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_12 cmp_12 CMC cmp_13 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmp_13 cmp_13 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_0 OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_1 cmn_1 CMC cmn_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_2 cmn_2 CMC cmn_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_3 cmn_3 CMC cmn_4 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_4 cmn_4 CMC cmn_5 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_5 cmn_5 CMC cmn_6 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_6 cmn_6 CMC cmn_7 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_7 cmn_7 CMC cmn_8 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_8 cmn_8 CMC cmn_9 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_9 cmn_9 CMC cmn_10 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_10 cmn_10 CMC cmn_11 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_11 cmn_11 CMC cmn_12 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_12 cmn_12 CMC cmn_13 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xcmn_13 cmn_13 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
 xcascp OUTP vb sinkp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, lifts the output resistance past 100/Gm
 xcascn OUTN vb sinkn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkpa sinkp IB sinkp_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three diode units in series, I_ref/6
