@@ -55,6 +55,9 @@ let tail = @m.xota.xtail0a.msky130_fd_pr__nfet_01v8_lvt[id]
 let sink_ratio = 4*tail/isink
 let source_ratio = 4*tail/abs(isource)
 let division = 4*tail/abs(idiv)
+let iref_na = 4e9*tail
+let cmfb_ua = 1e6*abs(@m.xcmfb.xcmca.msky130_fd_pr__pfet_01v8_lvt[id]) + 1e6*abs(@m.xcmfb.xsensea.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "I_ref $&iref_na nA, cmfb $&cmfb_ua uA"
 echo "ratios to I_ref: division $&division, sink $&sink_ratio, source $&source_ratio"
 let leak_pmos = @m.xota.xop_0.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xota.xcmp_0.msky130_fd_pr__pfet_01v8_lvt[ibd]
 let leak_nmos = @m.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[ibd]
