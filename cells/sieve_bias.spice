@@ -315,28 +315,31 @@ xmib100kc_2b mib100kc_2_1 vpo mib100kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l
 xmib100kc_2c mib100kc_2_2 vpo mib100kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100kc_2d mib100kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xmib5001_1a IB500_1 vpo mib5001_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_1b mib5001_1_1 vpo mib5001_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_1c mib5001_1_2 vpo mib5001_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_1d mib5001_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_2a IB500_1 vpo mib5001_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_2b mib5001_2_1 vpo mib5001_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_2c mib5001_2_2 vpo mib5001_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5001_2d mib5001_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_1a IB500_2 vpo mib5002_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_1b mib5002_1_1 vpo mib5002_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_1c mib5002_1_2 vpo mib5002_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_1d mib5002_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_2a IB500_2 vpo mib5002_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_2b mib5002_2_1 vpo mib5002_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_2c mib5002_2_2 vpo mib5002_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib5002_2d mib5002_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_1a IB500_C vpo mib500c_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_1b mib500c_1_1 vpo mib500c_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_1c mib500c_1_2 vpo mib500c_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_1d mib500c_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_2a IB500_C vpo mib500c_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_2b mib500c_2_1 vpo mib500c_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_2c mib500c_2_2 vpo mib500c_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib500c_2d mib500c_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_1a IB500_1 vpo mib500_1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib500_1_1b mib500_1_1_1 vpo mib500_1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_1c mib500_1_1_2 vpo mib500_1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_1d mib500_1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2a IB500_1 vpo mib500_1_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2b mib500_1_2_1 vpo mib500_1_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2c mib500_1_2_2 vpo mib500_1_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_1_2d mib500_1_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xmib500_2_1a IB500_2 vpo mib500_2_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_1b mib500_2_1_1 vpo mib500_2_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_1c mib500_2_1_2 vpo mib500_2_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_1d mib500_2_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2a IB500_2 vpo mib500_2_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2b mib500_2_2_1 vpo mib500_2_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2c mib500_2_2_2 vpo mib500_2_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_2_2d mib500_2_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xmib500_c_1a IB500_C vpo mib500_c_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_1b mib500_c_1_1 vpo mib500_c_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_1c mib500_c_1_2 vpo mib500_c_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_1d mib500_c_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2a IB500_C vpo mib500_c_2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2b mib500_c_2_1 vpo mib500_c_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2c mib500_c_2_2 vpo mib500_c_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib500_c_2d mib500_c_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .ends sieve_bias
