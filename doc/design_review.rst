@@ -312,3 +312,63 @@ reading near a tie (at most 0.008 % from the model's corner), the task's settle 
 slowest part a corner can give, the characterisation at 0 and 85 °C, the code the hold bench replays, the
 reset behaviour in Icarus, and the CPU time of each bench (at most 26 s).
 
+
+The fourth section
+------------------
+
+The 500 Hz section was reviewed before it was sized in detail by a reader who had no part in it, with the
+specification, the architecture, the first stage's datasheet and the 3 kHz section's netlists. The reader
+worked its cases by arithmetic on the kit's figures and by short runs of a sketch: the 3 kHz section with a
+6 by 5 series-parallel division and its sinks and common-mode sources scaled to 1/30, on ideal bias currents.
+The failing cases below are that sketch's, not the section as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 46
+     - A division sized for matching alone puts the mirror pole near 53 fc, where the 20 kHz section's sits at 14 fc. The pole's lift of the corner then differs between the two, so with the code trimming the 20 kHz channel the 500 Hz channel lands +1.16 % at slow and -1.39 % at fast, and the trim stack reaches about 5.2 % against 4 %.
+     - major
+     - Units of W = 1.2, L = 20 um, five diode stacks of four against an output stack of 24, so that the long stack's own delay puts the pole at 12.5 fc, as the 20 kHz section has it.
+     - Row trim at tt, slow and fast; the ratio of the 500 Hz corner to the 20 kHz one over codes 16 to 31 stays within 0.9997 to 1.0056 (section decks, schematic), and make mismatch with four sections.
+   * - 47
+     - From rest each output rises at about 0.23 V/ms, so the 500 Hz section settles only after about 4.5 ms. A 12 ms whole-channel run read over 2 to 12 ms gives the 100 Hz tone 1.9 dB high, about 122.5 dBOhm at slow, which fails main_500 on a good part.
+     - major
+     - The chain bench runs a second transient from power-up with the 100 Hz tone alone, 16 ms long, and reads the last whole period (6 to 16 ms).
+     - Rows main_500_tt and main_500 (chain bench).
+   * - 48
+     - Common-mode sources and sinks scaled to 1/30 in other units than their reference diodes sit 907, 878 and 933 mV at tt, slow and fast. With about 88 nS of common-mode loop gain per node, 0.9 nA of ratio error is already 10 mV.
+     - major
+     - Sinks of three units of the bias diode's own 10/20 device under a cascode, and common-mode sources of fourteen series units of the CMFB diode's own 4.48/8 device.
+     - Row cm_offset (hold bench) at every corner and condition.
+   * - 49
+     - Two plain sinks on each output give about 0.96 GOhm, near 30/Gm, which raises fc by 2.5 to 3.3 % and lowers the gain by 0.21 dB. A cascode built as a diode stack needs 1.74 V at slow, 0 C.
+     - minor
+     - Each sink stands under a weak-inversion cascode whose gate comes from a two-diode stack fed by copies of the mirror diodes, a current set by the tail.
+     - The output-resistance deck (benches/lowpass_500_rout.sp): 4.46 GOhm at fast and 85 C against 100/Gm = 3.09 GOhm (schematic); make headroom.
+   * - 50
+     - A 12 to 16 ms transient of the whole macro at a 2 us step costs 5 to 8 CPU minutes a corner.
+     - minor
+     - The 100 Hz run steps up to 20 us, with the 1 kHz and 30 kHz tones left in their own 2.5 ms run.
+     - CI wall time in the README.
+   * - 51
+     - Copying the 3 kHz section's 1.0 pF gate device onto a 20 pF node with the wire estimate gives a non-MIM share of about 13.3 %, against 11 % or less, and skews the channel by about 0.3 % over the MIM corners.
+     - minor
+     - A gate device of 88 um2, which leaves the node's non-MIM share at 10.6 %, beside 10.5 % for the 20 kHz node.
+     - Row trim at slow and fast; the ac bench's node capacitance.
+   * - 52
+     - The plan's 40,000 um2 of MIM is 40 pF a side, which puts the corner near 234 Hz, outside the code range.
+     - minor
+     - Eight MIM units of 32.44 um a side, 16,838 um2 in all.
+     - Row trim; the ac bench's node capacitance (about 18.8 pF at tt).
+
+The reader also checked and found to close: junction leakage at the outputs at fast and 85 C (about 10 pA
+against 1 % of the divided branch), the division's matching (sigma of the ratio 0.34 to 0.37 %), slew and THD
+at 1 kHz with 0.2 uApp (0.61 % at slow), the common-mode loop's crossover near 0.6 kHz with its next pole
+near 7 kHz, start-up from either rail, the 100 Hz gain reading, the supply current (about 2 uA) and headroom
+at slow and cold.
