@@ -96,7 +96,7 @@ model-cases: deps layout model
 	    grep -v "^#" build/model-cases/spec/model/$$corner/model_params.txt; } > tests/cases/model_params_$$corner.txt || exit 1; \
 	done
 
-.PHONY: records thd-sweep noise-plot trim-plot tone
+.PHONY: records thd-sweep noise-plot trim-plot tone tia-sensor-range
 
 # long fluctuation records through the model at each corner's characterisation, into doc/records.rst
 records: deps
@@ -127,3 +127,9 @@ tone: deps layout model
 	  for corner in tt slow fast; do echo; echo "$$corner"; grep -E "^(trim_code|tone_uapp|tone_ratio|ac_ratio|tone_ac_diff_pct) " build/tone/spec/tone/$$corner/run.log build/tone/spec/tone/$$corner/post.log | sed 's/^[^:]*://'; done; } > doc/tone.txt
 	@cat doc/tone.txt
 	@awk '$$1 == "tone_ac_diff_pct" { found++; if ($$3 > 0.1 || $$3 < -0.1) bad = 1 } END { exit found != 3 || bad }' doc/tone.txt
+
+# the largest sensor capacitance, with the IIN pad, for which the TIA keeps 45 degrees at codes 0 and 31
+tia-sensor-range: deps layout
+	@rm -rf build/tia-sensor-range
+	signoff sim signoff/fieldsieve.toml tia_loop --corner tt,slow,fast --at sensor_search=1 -j 2 --out build/tia-sensor-range
+	@grep -H "sensor_max" build/tia-sensor-range/spec/tia_loop/*/run.log

@@ -7,6 +7,7 @@
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.csparam xhigh_sheet = {xhigh_rs}
 
 * gmin stepping with node damping, since a plain Newton step can land the bias on a false state
 .option noopiter nodedamping
@@ -56,7 +57,7 @@ ipushp 0 outp dc 0 ac {push}
 ipushn 0 outn dc 0 ac {push}
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+let tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($temp - 25) + 2.7e-6*($temp - 25)^2
 alterparam xhigh_tc = $&tcf
 foreach code 31 0
   alterparam code = $code

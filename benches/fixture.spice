@@ -4,6 +4,7 @@ xdut iin vref trim4 trim3 trim2 trim1 trim0 out3p out3n out20p out20n out100p ou
 * sensor body, its fluctuation current is the deck's own source
 rsensor iin vref 10meg
 csensor iin vref 10p
+.include iin_pad.spice
 
 * the TIA's virtual ground as a starting guess, because a cold start can settle on a false point
 .nodeset v(iin)=0.9 v(xdut.vtia)=0.9
@@ -34,6 +35,6 @@ cload20n out20n 0 0.5p
 cload100p out100p 0 0.5p
 cload100n out100n 0 0.5p
 
-* ngspice drops the xhigh_po coefficient, so the control block scales the sheet value from the temperature
+* ngspice drops the xhigh_po coefficient, so the control block scales the corner's sheet value from the temperature
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)

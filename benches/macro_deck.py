@@ -17,8 +17,9 @@ CHANNELS = {
 }
 
 
-# the kit's first and second order coefficients of the xhigh_po body at 2000 ohm/sq
-XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
+# the kit's coefficients of the xhigh_po body, the first from the corner's sheet value
+XHIGH_TC1_FIXED = -1.47e-3
+XHIGH_TC1_PER_OHM = -5e-7
 XHIGH_TC2 = 2.7e-6
 
 
@@ -33,7 +34,8 @@ def check_build(binary):
 
 
 def xhigh_scale(temp):
-    return 1 + XHIGH_TC1 * (temp - 25) + XHIGH_TC2 * (temp - 25) ** 2
+    tc1 = XHIGH_TC1_FIXED + XHIGH_TC1_PER_OHM * float(environment("SIGNOFF_XHIGH_RS"))
+    return 1 + tc1 * (temp - 25) + XHIGH_TC2 * (temp - 25) ** 2
 
 
 def environment(name):

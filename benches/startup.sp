@@ -4,6 +4,7 @@ bias start-up from supply ramps of 1 us and 1 ms
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.csparam xhigh_sheet = {xhigh_rs}
 
 .param tramp = 1u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -45,7 +46,7 @@ xloadopa ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.5 l=19 nf=1 ad=3.045 a
 * each ramp at each code end starts from t = 0 with every node at 0 V
 foreach trim 0 31
   foreach ramp 1e-6 1e-3
-    let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+    let tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($temp - 25) + 2.7e-6*($temp - 25)^2
     alterparam xhigh_tc = $&tcf
     alterparam tramp = $ramp
     alterparam code = $trim

@@ -12,6 +12,7 @@ field-sieve tia loop gain with the sensor at its input
 
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.csparam xhigh_sheet = {xhigh_rs}
 
 vdd vdd 0 {vdd}
 
@@ -27,6 +28,11 @@ creference vref 0 10n
 * sensor body
 rsensor iin vref 10meg
 csensor iin vref 10p
+.include iin_pad.spice
+
+* make tia-sensor-range sets sensor_search to find the largest sensor capacitance for 45 degrees
+.param sensor_search = 0
+.csparam sensor_search = {sensor_search}
 
 * trim bits through 1 kohm, the code set in the control block
 .param code = 0
@@ -64,7 +70,7 @@ cload100n out100n 0 0.5p
 .control
 * the code ends bracket every code a part ships with
 foreach trim 0 31
-  let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+  let tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($temp - 25) + 2.7e-6*($temp - 25)^2
   alterparam xhigh_tc = $&tcf
   alterparam code = $trim
   reset
@@ -77,28 +83,62 @@ foreach trim 0 31
     quit 1
   end
 
-  * voltage injection, then current injection
-  ac dec 40 10 1g
-  set voltage_run = $curplot
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 40 10 1g
-  set current_run = $curplot
+  * the specification's 10 pF sensor, then 20 pF, then secant steps towards 45 degrees in a search
+  foreach step 1 2 3 4 5
+    if $step > 2 & $&sensor_search = 0
+      break
+    end
+    if $step = 1
+      set sensor_pf = 10
+    end
+    if $step = 2
+      set sensor_pf = 20
+    end
+    if $step > 2
+      let next_pf = $sensor_pf + (45 - $pm_now)*($sensor_pf - $last_pf)/($pm_now - $last_pf_pm)
+      set last_pf = $sensor_pf
+      set last_pf_pm = $pm_now
+      set sensor_pf = "$&next_pf"
+    end
+    alter csensor = {$sensor_pf}p
 
-  * return ratio from the two runs, derived for a loop whose amplifier side
-  * has a finite output impedance
-  let v1 = {$voltage_run}.v(vfb)
-  let i1 = -{$voltage_run}.i(vprobe)
-  let v2 = {$current_run}.v(vfb)
-  let i2 = -{$current_run}.i(vprobe)
-  let loop = (-i2*v1 - v1*v1)/(v1*v1 + v2*i1)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac loop_lf_db find loop_db at=100
-  meas ac crossover_hz when loop_db=0 fall=1
-  meas ac crossover_phase find loop_phase when loop_db=0 fall=1
-  let pm = 180 + crossover_phase
-  echo "pm_deg = $&pm"
+    * voltage injection, then current injection
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 40 10 1g
+    set voltage_run = $curplot
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 40 10 1g
+    set current_run = $curplot
+
+    * return ratio from the two runs, derived for a loop whose amplifier side
+    * has a finite output impedance
+    let v1 = {$voltage_run}.v(vfb)
+    let i1 = -{$voltage_run}.i(vprobe)
+    let v2 = {$current_run}.v(vfb)
+    let i2 = -{$current_run}.i(vprobe)
+    let loop = (-i2*v1 - v1*v1)/(v1*v1 + v2*i1)
+    let loop_db = db(loop)
+    let loop_phase = 180/pi*cph(loop)
+    meas ac loop_lf_db find loop_db at=100
+    meas ac crossover_hz when loop_db=0 fall=1
+    meas ac crossover_phase find loop_phase when loop_db=0 fall=1
+    let pm = 180 + crossover_phase
+    if $step = 1
+      echo "pm_deg = $&pm"
+      set last_pf = 10
+      set last_pf_pm = "$&pm"
+    end
+    if $step = 2
+      echo "pm20_deg = $&pm"
+    end
+    set pm_now = "$&pm"
+  end
+  if $&sensor_search = 1
+    echo "sensor_max_pf = $sensor_pf"
+    echo "sensor_max_pm_deg = $pm_now"
+  end
 end
 .endc
 .end

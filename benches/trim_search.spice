@@ -14,6 +14,7 @@ ichar100p 0 out100p dc 0 ac 0
 ichar100n out100n 0 dc 0 ac 0
 
 .csparam trim_row_vdd = {vdd}
+.csparam xhigh_sheet = {xhigh_rs}
 
 .control
 set trim_row_temp = $temp
@@ -25,7 +26,7 @@ if $?characterise_at_row
   set trim_char_vdd = $trim_row_vdd
 end
 
-let trim_tcf = 1 + (-1.47e-3 - 5e-7*2000)*($trim_char_temp - 25) + 2.7e-6*($trim_char_temp - 25)^2
+let trim_tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($trim_char_temp - 25) + 2.7e-6*($trim_char_temp - 25)^2
 alterparam xhigh_tc = $&trim_tcf
 alterparam vdd = $trim_char_vdd
 alterparam code = 0
@@ -151,7 +152,7 @@ end
 echo "trim_code = $&trim_code"
 
 * the row's own conditions at the code found
-let trim_tcf = 1 + (-1.47e-3 - 5e-7*2000)*($trim_row_temp - 25) + 2.7e-6*($trim_row_temp - 25)^2
+let trim_tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($trim_row_temp - 25) + 2.7e-6*($trim_row_temp - 25)^2
 alterparam xhigh_tc = $&trim_tcf
 alterparam vdd = $trim_row_vdd
 alterparam code = $&trim_code

@@ -66,7 +66,7 @@ xms25 OUT IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 * compensation
 * sized for the tia noise gain, so the opamp is not stable as a unity-gain follower
 xrz o1 cz VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ zero nulling, about 1.5/gm6
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, GBW about 60 MHz
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.18 pF, puts the TIA crossover near 1.5 MHz with the IIN pad for 45 degrees at fast and cold
 
 * wire-load estimate, VOUT to the three sections
 cwire OUT VSS 100f

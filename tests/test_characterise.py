@@ -19,6 +19,7 @@ STAND_IN = """characterisation on a stand-in
 .param vdd = 1.62
 .param code = 5
 .param xhigh_tc = 1
+.param xhigh_rs = 1700.0
 vsupply supply 0 {{vdd}}
 vreference vref 0 0.9
 vtrim4 trim4 0 {{vdd*(floor(code/16) - 2*floor(code/32))}}
