@@ -11,6 +11,7 @@ field-sieve bias settling after a step of the trim code
 
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.csparam xhigh_sheet = {xhigh_rs}
 
 vdd vdd 0 {vdd}
 
@@ -54,7 +55,7 @@ xcmfb_100k hold hold vref cmc100k ib100kc vdd 0 sieve_cmfb
 
 .control
 foreach step 0 31
-  let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+  let tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($temp - 25) + 2.7e-6*($temp - 25)^2
   alterparam xhigh_tc = $&tcf
   alterparam before = $step
   let after_code = 31 - $step

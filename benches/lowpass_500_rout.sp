@@ -6,6 +6,7 @@ field-sieve 500 Hz transconductor: output resistance, leakage and supply current
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
 .param sw_sky130_fd_pr__res_xhigh_po_rs = {xhigh_rs*xhigh_tc} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.csparam xhigh_sheet = {xhigh_rs}
 .option noopiter nodedamping
 
 vdd vdd 0 {vdd}
@@ -42,7 +43,7 @@ xnosectiona ib500_2 ib500_2 nosection 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf
 xnosectionb nosection ib500_2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
-let tcf = 1 + (-1.47e-3 - 5e-7*2000)*($temp - 25) + 2.7e-6*($temp - 25)^2
+let tcf = 1 + (-1.47e-3 - 5e-7*xhigh_sheet)*($temp - 25) + 2.7e-6*($temp - 25)^2
 alterparam xhigh_tc = $&tcf
 reset
 op

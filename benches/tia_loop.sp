@@ -2,10 +2,12 @@ field-sieve tia loop gain with the sensor at its input
 .include ../cells/sieve_opamp.spice
 .include ../cells/sieve_tia_feedback.spice
 .include ../cells/sieve_bias.spice
+.include ../cells/sieve_ota_500.spice
 .include ../cells/sieve_ota_3k.spice
 .include ../cells/sieve_ota_20k.spice
 .include ../cells/sieve_ota_100k.spice
 .include ../cells/sieve_cmfb.spice
+.include ../cells/sieve_lowpass_500.spice
 .include ../cells/sieve_lowpass_3k.spice
 .include ../cells/sieve_lowpass_20k.spice
 .include ../cells/sieve_lowpass_100k.spice
@@ -46,7 +48,7 @@ rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
-xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc vdd 0 sieve_bias
+xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc ib500_1 ib500_2 ib500_c vdd 0 sieve_bias
 
 * loop broken between the opamp output and the feedback network.
 * the 0 V source and the current source give the two injections of the
@@ -56,10 +58,13 @@ vprobe vfb vamp dc 0 ac 1
 iprobe 0 vfb dc 0 ac 0
 xfeedback iin vfb 0 sieve_tia_feedback
 
-* the three sections load the tia output, each with its adc load
+* the four sections load the tia output, each with its adc load
+xlowpass500 vamp vref vref out500p out500n ib500_1 ib500_2 ib500_c vdd 0 sieve_lowpass_500
 xlowpass3k vamp vref vref out3p out3n ib3k1 ib3k2 ib3kc vdd 0 sieve_lowpass_3k
 xlowpass20k vamp vref vref out20p out20n ib20k1 ib20k2 ib20kc vdd 0 sieve_lowpass_20k
 xlowpass100k vamp vref vref out100p out100n ib100k1 ib100k2 ib100kc vdd 0 sieve_lowpass_100k
+cload500p out500p 0 0.5p
+cload500n out500n 0 0.5p
 cload3p out3p 0 0.5p
 cload3n out3n 0 0.5p
 cload20p out20p 0 0.5p
