@@ -267,3 +267,45 @@ When the tester first failed a part out of the code range, it stopped with an er
 figure. The planted 20 kHz capacitor slip then stopped the trim bench at the fast corner instead of
 failing the trim row. The task now keeps the code it found on the pins with its fault flag, the benches
 print the flag and judge the part at that code, and the slip fails the trim row at every corner.
+
+Division mirror too dense for the input pair
+--------------------------------------------
+The first 500 Hz division used units of W = 0.5 um, L = 20 um, six diode stacks of six against an
+output stack of 30, at about twice the 20 kHz mirror's current density. At slow, 0 C, 1.62 V and
+code 29 its gate-source voltage left the input devices up to 71 mV inside triode, and at code 31 the
+section fell 2.4 % against the 20 kHz one (schematic). Units of W = 1.2 um in five diode stacks of
+four against an output stack of 24 run below the 20 kHz mirror's density, and every device of the
+section keeps at least 107 mV of margin there (schematic).
+
+Long division stacks set the mirror pole
+----------------------------------------
+The 30 to 1 mirror's long output stack is a distributed channel whose delay, not its diode's gm,
+sets the mirror pole. With W = 1 um units the pole fell to 8.5 times the corner at typical and the
+500 Hz section read 1.0 % higher against the 20 kHz one at fast than at typical. A 24-unit output
+stack of W = 1.2 um puts the pole at 12.5 times the corner, as the 20 kHz section has it, and the
+ratio of the two corners stays within 0.9970 to 1.0033 at the trimmed codes of all three corners
+(schematic).
+
+Current sources sized in other units than their reference
+---------------------------------------------------------
+Sinks of W = 4 um units mirrored from the W = 10 um bias diode carried 15 to 17 % less than their
+W/L share, and common-mode sources of W = 0.6 or 1.12 um units against the 4.48 um cmfb diode were
+11 to 30 % off, varying over the corners (single-mirror decks). In the 500 Hz section every ratio is
+built from the unit of its own reference, and the output common mode sits within +0.2 to +5.2 mV of
+the reference at every corner and condition run (schematic).
+
+Sink output conductance against 100/Gm
+--------------------------------------
+A three-unit NMOS sink at about 24 nA showed 1.2 nS, four times the 0.33 nS the whole 500 Hz node
+may have. Each sink now stands under a weak-inversion cascode whose gate comes from a two-diode
+stack fed by copies of the mirror diodes, a current set by the tail and not by the common-mode
+loop, so the loop cannot latch with the sinks off. The node reads 4.46 GOhm at fast and 85 C against
+3.09 GOhm (schematic).
+
+A start-up bench too heavy with the real loads
+----------------------------------------------
+The start-up bench first loaded the bias with the four whole sections and the TIA. At 27 and 85 C its
+1 us ramp ran for more than 16 minutes without finishing (tt, schematic), since the sections' MIM
+nodes and their common-mode loops settle slowly from rest. The bench now loads each output with the
+transconductors and the CMFB that take it, outputs held at mid-supply, so every bias input is the
+real one and no loop of theirs is simulated. A run of four ramps takes 2 to 4 minutes.
