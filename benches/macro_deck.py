@@ -144,6 +144,16 @@ class Macro:
             found[channel] = corner_frequency(frequency, response)
         return found
 
+    def common_modes(self):
+        """Each output's common mode less the reference, in mV, from an operating point at the present conditions."""
+        self.session.run("op")
+        reference = self.session.scalar("v(vref)")
+        found = {}
+        for channel, (positive, negative, _) in CHANNELS.items():
+            mean = (self.session.scalar(f"v({positive})") + self.session.scalar(f"v({negative})")) / 2
+            found[channel] = 1e3 * (mean - reference)
+        return found
+
     def probe(self, expression):
         self.session.command(f"let probe_value = {expression}")
         self.session.check(f"reading {expression}")

@@ -1,4 +1,4 @@
-field-sieve supply ripple at the 20 kHz outputs
+field-sieve supply ripple at the section outputs
 .include macro.spice
 .include trim_search.spice
 .include op_check.spice
@@ -16,6 +16,14 @@ ac lin 1 10k 10k
 let ripple = 1e3*mag(v(out20p) - v(out20n))
 let at_tia = 1e3*mag(v(xdut.vtia) - v(vref))
 echo "ripple_mv = $&ripple"
+
+* each section's own
+let ripple_3k = 1e3*mag(v(out3p) - v(out3n))
+let ripple_20k = 1e3*mag(v(out20p) - v(out20n))
+let ripple_100k = 1e3*mag(v(out100p) - v(out100n))
+echo "ripple_3k_mv = $&ripple_3k"
+echo "ripple_20k_mv = $&ripple_20k"
+echo "ripple_100k_mv = $&ripple_100k"
 echo "tia_ripple_mv = $&at_tia"
 .endc
 .end

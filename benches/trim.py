@@ -20,6 +20,12 @@ def probe_device():
     raise MeasurementError("sieve_bias has no nfet_01v8_lvt on vn with its source at VSS to probe")
 
 
+def print_common_modes(macro, temp, vdd):
+    for channel, offset in macro.common_modes().items():
+        print(f"common mode at {temp:g} C, {vdd:g} V: {channel} output {offset:+.2f} mV from VREF")
+        print(f"cm_offset_mv = {offset:.3f}")
+
+
 def main(mode):
     if mode not in ("trim", "hold"):
         raise MeasurementError("mode must be trim or hold")
@@ -39,11 +45,13 @@ def main(mode):
             print(f"trim_err_pct = {error_percent(corner, CHANNELS[channel][2]):.3f}")
 
     if mode == "hold":
+        print_common_modes(macro, TRIM_TEMP, TRIM_VDD)
         for temp, vdd in HOLD_CONDITIONS:
             macro.condition(temp, vdd, code)
             for channel, corner in macro.corners().items():
                 print(f"held at {temp:g} C, {vdd:g} V: {channel} corner {corner:.1f} Hz")
                 print(f"hold_dev_pct = {error_percent(corner, trimmed[channel]):.3f}")
+            print_common_modes(macro, temp, vdd)
     macro.session.close()
 
 

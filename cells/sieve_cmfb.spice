@@ -44,8 +44,6 @@ xrefna CMC VREF tailb VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.152
 xrefnb CMC VREF tailb VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=19 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
 * diode loads
-xcmca CMC CMC cmc_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54 $ I_ref, reference for every common-mode source
-xcmcb cmc_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
-xsensea sense sense sense_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54 $ matches the CMC diode so both pairs see equal Vds
-xsenseb sense_1 sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
+xcmc CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54 $ I_ref, a single device in the width bin of every common-mode source, so their ratio holds over process and temperature
+xsense sense sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54 $ matches the CMC diode so both pairs see equal Vds
 .ends

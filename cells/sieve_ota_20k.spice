@@ -56,10 +56,10 @@ xonb on_1 mn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=20 nf=1 ad=0.348 as=0.3
 * common-mode sources and fixed sinks
 * the sinks take about twice the mirror output, so the common-mode sources can lift
 * the outputs even with the load transconductor off and the section cannot latch low
-xcmpa OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.24 l=8 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ sink current less the mirror output, at I_ref in the cmfb diode
-xcmpb cmp_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.24 l=8 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-xcmna OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.24 l=8 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-xcmnb cmn_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.24 l=8 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+xcmpa OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.72 l=8 nf=1 ad=1.0788 as=1.0788 pd=8.02 ps=8.02 $ sink current less the mirror output at I_ref in the cmfb diode, in its width bin and at its L per device
+xcmpb cmp_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.72 l=8 nf=1 ad=1.0788 as=1.0788 pd=8.02 ps=8.02
+xcmna OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.72 l=8 nf=1 ad=1.0788 as=1.0788 pd=8.02 ps=8.02
+xcmnb cmn_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.72 l=8 nf=1 ad=1.0788 as=1.0788 pd=8.02 ps=8.02
 xsinkp0a OUTP IB sinkp0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ half a diode unit each, about twice the mirror output
 xsinkp0b sinkp0_1 IB sinkp0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xsinkp0c sinkp0_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58

@@ -116,26 +116,20 @@ xonf on_5 mn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=19.5 nf=1 ad=0.406 as=0
 * common-mode sources and fixed sinks
 * the sinks take about twice the mirror output, so the common-mode sources can lift
 * the outputs even with the load transconductor off and the section cannot latch low
-xcmpa OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink current less the mirror output, at I_ref in the cmfb diode
-xcmpb cmp_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmna OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmnb cmn_1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp0a OUTP IB sinkp0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ half a diode unit each, about twice the mirror output
-xsinkp0b sinkp0_1 IB sinkp0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkp0c sinkp0_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcmpa OUTP CMC cmp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14 $ sink current less the mirror output at I_ref in the cmfb diode, in its width bin and at its L per device
+xcmpb cmp_1 CMC cmp_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xcmpc cmp_2 CMC cmp_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xcmpd cmp_3 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xcmna OUTN CMC cmn_1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xcmnb cmn_1 CMC cmn_2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xcmnc cmn_2 CMC cmn_3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xcmnd cmn_3 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.28 l=8 nf=1 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xsinkp0a OUTP IB sinkp0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three quarters of a diode unit at its length, two per side for the ABBA layout, about twice the mirror output
+xsinkp0b sinkp0_1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xsinkp1a OUTP IB sinkp1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkp1b sinkp1_1 IB sinkp1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkp1c sinkp1_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkp2a OUTP IB sinkp2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkp2b sinkp2_1 IB sinkp2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkp2c sinkp2_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xsinkp1b sinkp1_1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xsinkn0a OUTN IB sinkn0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn0b sinkn0_1 IB sinkn0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn0c sinkn0_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xsinkn0b sinkn0_1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xsinkn1a OUTN IB sinkn1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn1b sinkn1_1 IB sinkn1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn1c sinkn1_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn2a OUTN IB sinkn2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn2b sinkn2_1 IB sinkn2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xsinkn2c sinkn2_2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xsinkn1b sinkn1_1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 .ends
