@@ -159,20 +159,22 @@ class Column:
             x_line = self.hook(net, yt)
             rect(cell, "met1", x_line - 0.16, yt - TRACK_W / 2, x_end, yt + TRACK_W / 2)
         self.right = max(self.right, x_end)
+        self.block_right = max(self.block_right, x_end)
         self.y = channel + (len(tracks) - 1) * TRACK_PITCH + TRACK_W / 2 + 0.3
 
     def block(self, kind, rows):
         start = self.y
+        self.block_right = self.x0
         for stacks, tracks, *guard in rows:
             self.row(kind, stacks, tracks, bool(guard))
         if kind == "p":
             # closing n-tap row, so that the last row's tracks lie between two VDD taps
             self.y += 0.3
-            rail = tap(self.cell, "n", self.x0, self.y, self.right, self.y + TAP_H)
+            rail = tap(self.cell, "n", self.x0, self.y, self.block_right, self.y + TAP_H)
             self.hook("VDD", (rail[1] + rail[3]) / 2)
             rect(self.cell, "met1", self.line_x(self.line("VDD")), rail[1] + 0.035, self.x0 + 0.2, rail[3] - 0.035)
             self.y += TAP_H
-            rect(self.cell, "nwell", self.x0 - 0.305, start - 0.305, self.right + 0.305, self.y + 0.305)
+            rect(self.cell, "nwell", self.x0 - 0.305, start - 0.305, self.block_right + 0.305, self.y + 0.305)
         self.y += BLOCK_GAP
 
 
