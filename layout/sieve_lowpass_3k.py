@@ -348,7 +348,6 @@ def main(path):
 
     # capacitors on the left, the bank, then the transistors, all above the VSS rail
     y0 = RAIL_H + 1.0
-    width = 6 * (MIM_SIDE + MIM_GAP) - MIM_GAP + 2 * SHEET_MARGIN
     sheet, above, heights = mim_array(cell, 0.0, y0)
     bank_x = sheet[2] + 3.0
     column = Column(cell, bank_x, bank_x + (len(BANK) - 1) * BANK_PITCH + 2.0, y0)
@@ -365,6 +364,7 @@ def main(path):
         rect(cell, "met3", sheet[2] - 0.5, yc - 0.4, x + 0.25, yc + 0.4)
         via2(cell, x, yc)
         column.reach[2 * k].append(yc)
+    # the sheet itself to VSS
     x = column.line_x(0)
     rect(cell, "met3", sheet[2] - 0.5, y0 + 1.0, x + 0.25, y0 + 2.0)
     via2(cell, x, y0 + 1.5)
