@@ -88,12 +88,12 @@ xon OUTN mn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.56 l=14.2 nf=1 ad=0.7424 as=
 * common-mode sources and fixed sinks
 * the sinks take about twice the mirror output, so the common-mode sources can lift
 * the outputs even with the load transconductor off and the section cannot latch low
-xcmp0 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.17 l=8 nf=1 ad=0.9193 as=0.9193 pd=6.92 ps=6.92 $ three per side in the cmfb diode's width bin at its L, a short gate that keeps the CMC pole out of the loop
-xcmp1 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.17 l=8 nf=1 ad=0.9193 as=0.9193 pd=6.92 ps=6.92
-xcmp2 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.17 l=8 nf=1 ad=0.9193 as=0.9193 pd=6.92 ps=6.92
-xcmn0 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.17 l=8 nf=1 ad=0.9193 as=0.9193 pd=6.92 ps=6.92
-xcmn1 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.17 l=8 nf=1 ad=0.9193 as=0.9193 pd=6.92 ps=6.92
-xcmn2 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.17 l=8 nf=1 ad=0.9193 as=0.9193 pd=6.92 ps=6.92
+xcmp0 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ three per side in the cmfb diode's width bin at its L, a short gate that keeps the CMC pole out of the loop
+xcmp1 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xcmp2 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xcmn0 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xcmn1 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xcmn2 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xsinkp0a OUTP IB sinkp0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one diode unit each, about twice the mirror output
 xsinkp0b sinkp0_1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsinkp1a OUTP IB sinkp1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
