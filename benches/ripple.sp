@@ -21,9 +21,11 @@ echo "ripple_mv = $&ripple"
 let ripple_3k = 1e3*mag(v(out3p) - v(out3n))
 let ripple_20k = 1e3*mag(v(out20p) - v(out20n))
 let ripple_100k = 1e3*mag(v(out100p) - v(out100n))
+let ripple_500 = 1e3*mag(v(out500p) - v(out500n))
 echo "ripple_3k_mv = $&ripple_3k"
 echo "ripple_20k_mv = $&ripple_20k"
 echo "ripple_100k_mv = $&ripple_100k"
+echo "ripple_500_mv = $&ripple_500"
 echo "tia_ripple_mv = $&at_tia"
 .endc
 .end
