@@ -309,3 +309,54 @@ The start-up bench first loaded the bias with the four whole sections and the TI
 nodes and their common-mode loops settle slowly from rest. The bench now loads each output with the
 transconductors and the CMFB that take it, outputs held at mid-supply, so every bias input is the
 real one and no loop of theirs is simulated. A run of four ramps takes 2 to 4 minutes.
+
+Output common mode above the reference
+--------------------------------------
+The CMFB diode was a 4.48 um stack and the common-mode sources were 1.0, 2.24 and 6.7 um wide, in
+other width bins of the pfet_01v8_lvt model. Their current ratio to the diode read 16 to 46 % above
+W/L over process, code and temperature. The sources carry only the sinks' current less the mirror
+output, and the CMFB's gain is about one, so the error came out as offset: the sensing pairs ran at
+46 against 29 nA a half and the outputs sat 20 to 58 mV above VREF at tt. The CMFB diode is now one
+W = 4.48 um, L = 8 um device, every common-mode source is in the same width bin at L = 8 um per
+device, and the 3 kHz sinks are at the diode unit's length. Over tt, slow and fast and the four
+supply and temperature ends, at the tester's code, the hold bench read every output's common mode
+within -7.5 to +7.0 mV of VREF (bias and 3 kHz section extracted, the rest schematic).
+
+Dummy metal too close to its gate strap
+---------------------------------------
+The first dummies of the redrawn 3 kHz section joined every diffusion with one met1 plate. At
+W = 10 um that plate is wider than 3 um and needs 0.28 um to other metal, but it sat about 0.2 um from
+its own gate strap (KLayout m1.3ab, Magic met1.3b). Each dummy diffusion now has its own contact
+strip tied down to the row's rail.
+
+Capacitor sheet left floating
+-----------------------------
+After the line bank moved beside the capacitors, the met3 sheet that forms every bottom plate had no
+path to VSS, and LVS found an extra net carrying two bottom plates. A met3 tie from the sheet to the
+bank's outer VSS line closes it.
+
+TIA margin with the IIN pad
+---------------------------
+A pad estimate at IIN (the kit's ESD diodes of 20 um square to VSS and to the pad ring, 2.3 pF of pad and
+route, 3.1 to 3.4 pF in all) took the TIA's worst phase margin from 48.2 to about 44.5 degrees at fast,
+0 C, 1.62 V and code 0 (tia_loop, bias and 3 kHz section extracted). The loop crosses over just above
+the Rf*Cf zero, so the margin follows the crossover's distance from that zero. The Miller capacitor went
+from 0.25 to 0.18 pF, which lifts the crossover by about a fifth, and Cf from 0.2 to 0.194 pF, which keeps
+Rf*Cf with the larger Rf. The worst margin is now 48.4 degrees (fast, 85 C, 1.62 V, code 0).
+
+Upper ESD diode on the shared supply
+------------------------------------
+An ESD diode from IIN to VDD carries supply ripple into IIN through its junction capacitance, and Rf
+turns that current into signal. With the bench's upper diode (about 0.45 pF) on VDD, 50 mV at 10 kHz
+gave 1.01 to 1.03 mV at the 20 kHz outputs at tt, twice the ripple row's limit (ripple bench, bias and
+3 kHz section extracted). The bench's upper diode returns to the pad ring's own rail, and the IIN pad
+must be built so.
+
+Rf back to res_xhigh_po
+-----------------------
+Rf is res_xhigh_po again, as nine units each in series with a high_po share, at about -0.42e-3/K
+(-0.50e-3 at slow, -0.35e-3 at fast). The composite spreads with the xhigh_po sheet corners (+15 % and
+-15 %) where high_po alone spread about 9 %, so the gain's spread from slow to fast grew by about 0.9 dB.
+Rf was re-centred from 1.027 to 1.073 MOhm at 27 C, which leaves the gain row's highest value
+(121.49 dBOhm at slow) and the main row's lowest (118.52 dBOhm at fast) about 0.5 dB inside their limits
+(ac and chain benches, bias and 3 kHz section extracted).
