@@ -313,6 +313,63 @@ slowest part a corner can give, the characterisation at 0 and 85 °C, the code t
 reset behaviour in Icarus, and the CPU time of each bench (at most 26 s).
 
 
+Review of the signed-off first stage
+------------------------------------
+
+A reader who had no part in the first stage ran its benches and decks of its own on the signed-off design
+(bias and 3 kHz section extracted) and reported these faults. Figures in the last column come from the runs
+named there, with the bias and the 3 kHz section extracted and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 38
+     - The 3 kHz outputs couple unequally to VDD: OUTP runs beside VDD for 283 um, OUTN never does, and they cross the transistor column on different layers. Extracted coupling to VDD is 47.6 fF against 11.5 fF, and OUT3's differential ripple is 0.058 mV extracted against 0.004 mV on the schematic.
+     - major
+     - The 3 kHz section redrawn: each output between VSS shields along its whole run in one met2 bank clear of the mirror and common-mode rows, cmc out from between them. Coupling to VDD is now 10.3 fF on each output.
+     - Row ripple_3k (at most 0.01 mV, extracted): 0.0067 mV worst at slow (ripple bench, 4 samples).
+   * - 39
+     - The drawn 3 kHz outputs carry about 0.5 pF of wiring each, the 20 kHz and 100 kHz schematics 50 fF. With 0.45 pF on those two the trim row fails at tt, 8 of 24 values outside 4 %.
+     - major
+     - Open: the 20 kHz and 100 kHz schematics still carry 50 fF. The redrawn 3 kHz section's 650 fF per output (496 x 409 um) is the figure to scale, with the MIM re-centred and the non-MIM share of the 8 pF nodes kept at 11 % or less. The 500 Hz section carries 0.75 pF.
+     - Listed in signoff/pending (wire_estimates).
+   * - 40
+     - No capacitance at IIN but the sensor's: the TIA's worst margin is 48.07 degrees, 45.56 with 2 pF more and 38.3 with a 20 pF sensor.
+     - major
+     - An IIN pad estimate in every sensor bench (the kit's ESD diodes and 2.3 pF, 3.1 to 3.4 pF in all); Miller capacitor 0.18 pF, Cf 0.194 pF. A stretch row reads the margin with a 20 pF sensor, and make tia-sensor-range finds the largest sensor for 45 degrees.
+     - Row tia_stability with the pad: 48.4 degrees worst (fast, 85 C, 1.62 V, code 0). Stretch row tia_stability_20p: 40.8 degrees at fast, missed. Largest sensor with the pad at code 0: 17.3 pF (tt), 20.6 pF (slow), 13.9 pF (fast).
+   * - 41
+     - The CMFB holds every output's common mode 20 to 58 mV above VREF, since its gain is about one and the common-mode sources sat in other width bins than the CMFB diode.
+     - major
+     - One CMFB diode device, and every common-mode source in its width bin at its length; the 500 Hz section's sources are seven units of that device.
+     - Row cm_offset (hold bench, within 10 mV at the tester's code and the four supply and temperature ends): -7.5 to +7.0 mV over tt, slow and fast before the 500 Hz section joined.
+   * - 42
+     - A DC sensor current moves every corner: -1.1 % at 25 nA, -4.4 % at 50 nA, -17.5 % at 100 nA, while the 100 Hz gain hardly moves.
+     - major
+     - None in this stage: the DC servo comes with the second stage. The dc_range bench and make dc-range record the shift at tt and slow.
+     - make dc-range (not yet run on this design).
+   * - 43
+     - The 3 kHz layout: ports inside a 20-line bank, sinks and common-mode sources not common-centroid (centroids 20.7 um apart), no dummies, guard rings metalled on one side, and a placer whose centroids cannot be read from the code.
+     - major
+     - Rows written out in the script; sinks, common-mode sources and input pairs ABBA with dummies at every row end; guard rings metalled all round; ports on labelled stubs at the bottom edge; VDD and VSS rails; met5 VSS shield over the MIM array.
+     - signoff run signoff/sieve_lowpass_3k.toml: zero DRC errors in both decks, LVS match, cmfb_stability_3k at least 89.0 degrees.
+   * - 44
+     - Rf is res_high_po alone where the specification asks for res_xhigh_po feedback.
+     - minor
+     - Nine units of res_xhigh_po in series with res_high_po at about -0.42e-3/K, 1.073 MOhm; the bodies' 4kT/R added by the noise bench as in_xhigh_na.
+     - Rows gain, main and noise: gain 119.08 to 121.49 dBOhm, main 118.52 to 121.35 dBOhm, noise 0.137 nA worst with in_xhigh_na 0.024 nA (fast).
+   * - 45
+     - Smaller points: a tc1 of 2000 ohm/sq at every corner; the bias string's silent xhigh_po bodies; the start-up bench loaded with small diodes; stale failure notes and datasheet figures; a 370 kB headroom listing.
+     - minor
+     - tc1 from each corner's xhigh_rs; the string's bodies bounded by a .noise run with high_po of equal value (0.85 pA rms against 134.8 pA at fast); the start-up bench loads the bias with the transconductors and CMFBs that take its currents; failure notes mended; doc/headroom.txt keeps each block's worst device.
+     - Rows startup and startup_release; tests/test_headroom_summary.py.
+
 The fourth section
 ------------------
 
