@@ -1,6 +1,6 @@
 # field-sieve
 
-field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-enhanced sensing, a SKY130 hard macro. It turns the fluctuating current of a heated resistive or MOSFET gas sensor into three band-limited differential voltages, whose variances the chip's ADC and DSP read as a gas signature. A 1 MΩ transimpedance amplifier (TIA) feeds three fully differential first-order gm-C low-pass sections at 3 kHz, 20 kHz and 100 kHz. A constant-gm bias makes every transconductance track 1/R of one resistor string, so one 5-bit code trims all three corners at production test. The macro shares a 1.8 V supply with the chip's digital logic. It contains no logic: the trim bits are pins and the 0.9 V reference comes from outside.
+field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-enhanced sensing, a SKY130 hard macro. It turns the fluctuating current of a heated resistive or MOSFET gas sensor into four band-limited differential voltages, whose variances the chip's ADC and DSP read as a gas signature. A 1 MΩ transimpedance amplifier (TIA) feeds four fully differential first-order gm-C low-pass sections at 500 Hz, 3 kHz, 20 kHz and 100 kHz. A constant-gm bias makes every transconductance track 1/R of one resistor string, so one 5-bit code trims all four corners at production test. The macro shares a 1.8 V supply with the chip's digital logic. It contains no logic: the trim bits are pins and the 0.9 V reference comes from outside.
 
 ```
                         +-------------------------------------------+
@@ -23,16 +23,9 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-The last run of `.ci/run` (`make check`) on a clean clone, on 2026-12-22, took 558 s of wall time on this machine's 8 cores and ended in `SIGNOFF PASS` for all three configurations. Every specification row and the project's own rows were met at tt, slow and fast, with the bias and the 3 kHz section simulated from their extracted layouts and the other blocks from their schematics. The worst figure of each row at each corner is in the datasheet. The four planted faults were caught:
+The first stage (three sections) was signed off by `SIGNOFF PASS` on 2026-12-22; its figures are in the datasheet. The second stage has added the 500 Hz section (OUT500P/N), an IIN pad estimate of the kit's ESD diodes and 2.3 pF in every sensor bench, res_xhigh_po feedback with a res_high_po share (1.073 MΩ), output common modes held on VREF by ratio, and the 3 kHz section redrawn with its rows written out. Single benches with `signoff sim` on the merged design, bias and 3 kHz section extracted and the other blocks schematic, gave: the 500 Hz channel's 100 Hz transimpedance 120.04 dBΩ at tt (chain), trim within -1.38 to +1.76 % at tt with 8 samples (all four channels), the TIA's margin with the pad at least 48.1 degrees at fast, and the drawn 3 kHz section's supply ripple at most 0.0067 mV. The CI run's wall time and verdict for this design are recorded in the closing run of `.ci/run`; `make mismatch`, `make crossings`, `make headroom`, `make records` and `make dc-range` have not yet been run with four sections, so the records in `doc/` still describe three.
 
-| Fault | Caught by |
-|---|---|
-| the TIA feedback capacitor entered at a tenth of its width | TIA stability, 2.0 to 8.3 degrees |
-| the 20 kHz section's capacitor units entered 5 µm short, which the model takes up and the tester trims onto the 20 kHz channel | trim, the other channels -27.8 to +28.9 % |
-| the tester task searching the bits from TRIM0 up | tester, up to 66 failures |
-| the TRIM0 and TRIM1 switch gates exchanged in the bias layout | LVS of the bias |
-
-Nothing was run on a 2-core machine. Runs longer than CI are kept in `doc/` with their commands: the trim over 30 mismatch samples at each corner (every channel's mean ± 3 sigma within -3.18 to +2.71 %, none failed), the crossings of process, passives, supply and temperature (every row met), the saturation margin of every transistor (at least 55.5 mV), the fluctuation records through the model (all nine channel and corner pairs met their predicted variance), and the tester's tone level on transistors (within -0.073 % of AC, against 0.1 %).
+Open items are listed in `signoff/pending`: the decimator and its flow rows, the servo, the modulators, the clock buffer, the drawing of the remaining blocks and the top level, and the 20 kHz and 100 kHz wire estimates.
 
 ## Model and production trim
 
@@ -52,8 +45,6 @@ The bias with its trim array and the 3 kHz section are drawn by one klayout.db s
 ![sieve_bias](doc/layout_bias.png) ![sieve_lowpass_3k](doc/layout_lowpass_3k.png)
 
 ## Open items
-
-`signoff/pending` is empty: every row, cell and fault of the specification is built and met in the run above. The macro is signed off by that run's `SIGNOFF PASS`.
 
 The model's supply gain is taken at 10 kHz, the ripple row's frequency, and applied at every frequency, so the model does not predict supply ripple elsewhere. Typical parts trim to codes 18 to 20 rather than 15 or 16, since a string of equal steps cannot centre typical parts and keep its step at slow under about 3.8 %, which the trimmed population needs (doc/failures.rst).
 
