@@ -26,9 +26,11 @@ Pins
    * - TRIM4 to TRIM0
      - digital in
      - static trim code at CMOS levels on VDD; a higher code gives higher corners
-   * - OUT3P/N, OUT20P/N, OUT100P/N
+   * - OUT500P/N, OUT3P/N, OUT20P/N, OUT100P/N
      - analog out
      - differential outputs with their common mode at VREF, each to drive 0.5 pF
+
+The IIN pad's ESD diode to the supply side must return to the pad ring's own rail, not to the shared VDD: through its junction capacitance it turns supply ripple into input current, which Rf passes on as signal (about 1 mV at the 20 kHz outputs for 50 mV at 10 kHz with a 0.45 pF diode, ripple bench at tt).
 
 Operation
 ---------
@@ -38,6 +40,10 @@ The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VR
 Each section is a fully differential first-order gm-C low-pass. The input transconductor (Gm1) drives two MIM capacitors to VSS, a load transconductor (Gm2) with crossed inputs sets the pole, and a common-mode feedback amplifier holds the output common mode at VREF. Each transconductor divides its output current in a PMOS output mirror (5:1, 2:1 and 1:1 in the 3, 20 and 100 kHz sections), whose pole lies about twelve times above the section's corner and raises the corner by about a tenth. Every input device is two halves of the bias core's W/L at its current, so the three sections track each other over process, temperature and code.
 
 The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes, at an I·R of about 75 mV, a nominal overdrive near 150 mV and 0.14 µA of reference current at mid string. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. A start-up branch pulls the core's gate nodes until a sense device sees the core current, then lets go entirely.
+
+The fourth section (500 Hz) follows the same pattern with a 30:1 series-parallel division in the PMOS mirror of units of W = 1.2, L = 20 um, whose pole sits at 12.5 times its corner as the 20 kHz section's does, cascoded sinks, and eight MIM units of 32.44 um a side per output. Its passband transimpedance is read at 100 Hz (chain bench at tt: 120.04 dBΩ, bias and 3 kHz section extracted, the rest schematic). The tables below still give the signed-off first stage's figures for the three upper sections; the second stage's rows are listed in the README with the runs that gave them.
+
+The bias current settles within 1 % in 54 to 94 us after a step of the code between 0 and 31, at tt, slow and fast (code_step bench, schematic); each section's outputs then settle with its own pole.
 
 Trim range
 ----------
