@@ -1,13 +1,5 @@
 bias start-up from supply ramps of 1 us and 1 ms
 .include ../cells/sieve_bias.spice
-.include ../cells/sieve_opamp.spice
-.include ../cells/sieve_tia_feedback.spice
-.include ../cells/sieve_tia.spice
-.include ../cells/sieve_ota_500.spice
-.include ../cells/sieve_ota_3k.spice
-.include ../cells/sieve_ota_20k.spice
-.include ../cells/sieve_ota_100k.spice
-.include ../cells/sieve_cmfb.spice
 
 * xhigh_po coefficient, restored in the control block
 .param xhigh_tc = 1
@@ -32,27 +24,22 @@ rtrim0 trim0_source trim0 1k
 
 xbias trim4 trim3 trim2 trim1 trim0 ibopa ib3k1 ib3k2 ib3kc ib20k1 ib20k2 ib20kc ib100k1 ib100k2 ib100kc ib500_1 ib500_2 ib500_c vdd 0 sieve_bias
 
-* every output into the block that takes it, as in the macro: the TIA, and each section's two
-* transconductors and CMFB with their outputs held at mid-supply, so that no loop of theirs slows the run
+* receiver diodes at gm/Id = 10
 * ib3k1 goes through a 0 V probe and carries 2 x I_ref
-vreference vref_source 0 0.9
-rreference vref_source vref 1k
-creference vref 0 10n
-ehold hold 0 vdd 0 0.5
-xtia iin vref vtia ibopa vdd 0 sieve_tia
 vprobe ib3k1 ib3k1_rx 0
-xgm1_500 vref vref hold hold vdd ib500_1 vdd 0 sieve_ota_500
-xgm2_500 hold hold hold hold vdd ib500_2 vdd 0 sieve_ota_500
-xcmfb_500 hold hold vref cmc500 ib500_c vdd 0 sieve_cmfb
-xgm1_3k vref vref hold hold vdd ib3k1_rx vdd 0 sieve_ota_3k
-xgm2_3k hold hold hold hold vdd ib3k2 vdd 0 sieve_ota_3k
-xcmfb_3k hold hold vref cmc3k ib3kc vdd 0 sieve_cmfb
-xgm1_20k vref vref hold hold vdd ib20k1 vdd 0 sieve_ota_20k
-xgm2_20k hold hold hold hold vdd ib20k2 vdd 0 sieve_ota_20k
-xcmfb_20k hold hold vref cmc20k ib20kc vdd 0 sieve_cmfb
-xgm1_100k vref vref hold hold vdd ib100k1 vdd 0 sieve_ota_100k
-xgm2_100k hold hold hold hold vdd ib100k2 vdd 0 sieve_ota_100k
-xcmfb_100k hold hold vref cmc100k ib100kc vdd 0 sieve_cmfb
+xload1 ib3k1_rx ib3k1_rx 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload2 ib3k2 ib3k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload3 ib3kc ib3kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload4 ib20k1 ib20k1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload5 ib20k2 ib20k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload6 ib20kc ib20kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload7 ib100k1 ib100k1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload8 ib100k2 ib100k2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload9 ib100kc ib100kc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload10 ib500_1 ib500_1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload11 ib500_2 ib500_2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xload12 ib500_c ib500_c 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=19 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xloadopa ibopa ibopa 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.5 l=19 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * gear integration, because trapezoidal ringing corrupts the probe current
 * long after the nodes have settled

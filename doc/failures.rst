@@ -308,7 +308,9 @@ The start-up bench first loaded the bias with the four whole sections and the TI
 1 us ramp ran for more than 16 minutes without finishing (tt, schematic), since the sections' MIM
 nodes and their common-mode loops settle slowly from rest. The bench now loads each output with the
 transconductors and the CMFB that take it, outputs held at mid-supply, so every bias input is the
-real one and no loop of theirs is simulated. A run of four ramps takes 2 to 4 minutes.
+real one and no loop of theirs is simulated. A run of four ramps took 2 to 4 minutes at tt on the
+schematic, but in a whole signoff run with the extracted bias the runs at 27 C had not finished after
+more than 40 minutes. The bench went back to receiver diodes, and the real loads stay an open item.
 
 Output common mode above the reference
 --------------------------------------
