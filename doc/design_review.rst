@@ -367,8 +367,8 @@ named there, with the bias and the 3 kHz section extracted and the other blocks 
    * - 45
      - Smaller points: a tc1 of 2000 ohm/sq at every corner; the bias string's silent xhigh_po bodies; the start-up bench loaded with small diodes; stale failure notes and datasheet figures; a 370 kB headroom listing.
      - minor
-     - tc1 from each corner's xhigh_rs; the string's bodies bounded by a .noise run with high_po of equal value (0.85 pA rms against 134.8 pA at fast); the start-up bench loads the bias with the transconductors and CMFBs that take its currents; failure notes mended; doc/headroom.txt keeps each block's worst device.
-     - Rows startup and startup_release; tests/test_headroom_summary.py.
+     - tc1 from each corner's xhigh_rs; the string's bodies bounded by a .noise run with high_po of equal value (0.85 pA rms against 134.8 pA at fast); the start-up bench with the real loads did not finish in a whole run and stays open (signoff/pending, startup_loads); failure notes mended; doc/headroom.txt keeps each block's worst device.
+     - tests/test_headroom_summary.py; rows startup and startup_release still on receiver diodes.
 
 The fourth section
 ------------------
