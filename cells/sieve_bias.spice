@@ -261,7 +261,7 @@ xmib3kc_2b mib3kc_2_1 vpo mib3kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf
 xmib3kc_2c mib3kc_2_2 vpo mib3kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib3kc_2d mib3kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xmib20k1_1a IB20K1 vpo mib20k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib20k1_1a IB20K1 vpo mib20k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib20k1_1b mib20k1_1_1 vpo mib20k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib20k1_1c mib20k1_1_2 vpo mib20k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib20k1_1d mib20k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -288,7 +288,7 @@ xmib20kc_2b mib20kc_2_1 vpo mib20kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20
 xmib20kc_2c mib20kc_2_2 vpo mib20kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib20kc_2d mib20kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xmib100k1_1a IB100K1 vpo mib100k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib100k1_1a IB100K1 vpo mib100k1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100k1_1b mib100k1_1_1 vpo mib100k1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100k1_1c mib100k1_1_2 vpo mib100k1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100k1_1d mib100k1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -315,7 +315,7 @@ xmib100kc_2b mib100kc_2_1 vpo mib100kc_2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l
 xmib100kc_2c mib100kc_2_2 vpo mib100kc_2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib100kc_2d mib100kc_2_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xmib500_1_1a IB500_1 vpo mib500_1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um stack, sigma about 0.25 % per output
+xmib500_1_1a IB500_1 vpo mib500_1_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib500_1_1b mib500_1_1_1 vpo mib500_1_1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib500_1_1c mib500_1_1_2 vpo mib500_1_1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib500_1_1d mib500_1_1_3 vpo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

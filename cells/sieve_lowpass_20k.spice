@@ -6,11 +6,11 @@ xcmfb OUTP OUTN VREF cmc IBC VDD VSS sieve_cmfb
 
 * integrating capacitors
 xcoutp0 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
-xcoutp1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
-xcoutp2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
-xcoutn0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
-xcoutn1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
-xcoutn2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37 $ three per output, 20 kHz at typical with the 0.5 pF load
+xcoutp1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xcoutp2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xcoutn0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xcoutn1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
+xcoutn2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.37 l=33.37
 
 * wire-load estimates, to go once drawn
 cwirep OUTP VSS 50f
