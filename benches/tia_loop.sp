@@ -110,11 +110,11 @@ foreach trim 0 31
     * voltage injection, then current injection
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0
-    ac dec 40 10 1g
+    ac dec 20 10 1g
     set voltage_run = $curplot
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 1
-    ac dec 40 10 1g
+    ac dec 20 10 1g
     set current_run = $curplot
 
     * return ratio from the two runs, derived for a loop whose amplifier side

@@ -35,7 +35,9 @@ def main(mode):
     # the tester's code on the model of this draw, replayed here at 27 C and 1.8 V
     macro = Macro(f"field-sieve {mode}", lines)
     code = macro.code
-    macro.condition(TRIM_TEMP, TRIM_VDD, code)
+    # the production trim leaves the macro at the row's conditions with its code set
+    if (macro.temp, macro.vdd) != (TRIM_TEMP, TRIM_VDD):
+        macro.condition(TRIM_TEMP, TRIM_VDD, code)
     trimmed = macro.corners()
     print(f"trim_code = {code}")
     print(f"probe_vth_v = {macro.probe(probe):.6f}")
