@@ -145,3 +145,11 @@ tia-sensor-range: deps layout
 	@rm -rf build/tia-sensor-range
 	signoff sim signoff/fieldsieve.toml tia_loop --corner tt,slow,fast --at sensor_search=1 -j 2 --out build/tia-sensor-range
 	@grep -H "sensor_max" build/tia-sensor-range/spec/tia_loop/*/run.log
+
+.PHONY: pin-range
+
+# VREF moved by up to 100 mV and its source raised to 100 kohm, and the trim pins driven short of the rails
+pin-range: deps layout model
+	@rm -rf build/pin-range
+	signoff sim signoff/fieldsieve.toml pin_range --corner tt,slow,fast -j 2 --out build/pin-range > /dev/null
+	@for corner in tt slow fast; do echo; echo "$$corner"; grep -E "^(trim_code|vref|code|trim[0-4]) " build/pin-range/spec/pin_range/$$corner/command.log; done
