@@ -367,8 +367,8 @@ named there, with the bias and the 3 kHz section extracted and the other blocks 
    * - 45
      - Smaller points: a tc1 of 2000 ohm/sq at every corner; the bias string's silent xhigh_po bodies; the start-up bench loaded with small diodes; stale failure notes and datasheet figures; a 370 kB headroom listing.
      - minor
-     - tc1 from each corner's xhigh_rs; the string's bodies bounded by a .noise run with high_po of equal value (0.85 pA rms against 134.8 pA at fast); the start-up bench with the real loads did not finish in a whole run and stays open (signoff/pending, startup_loads); failure notes mended; doc/headroom.txt keeps each block's worst device.
-     - tests/test_headroom_summary.py; rows startup and startup_release still on receiver diodes.
+     - tc1 from each corner's xhigh_rs; the string's bodies bounded by a .noise run with high_po of equal value (0.85 pA rms against 134.8 pA at fast); the start-up bench (benches/startup.sp) loads the bias with the TIA and the four sections as field_sieve wires them, with Newton's voltage tolerance at 1 mV so that its low-supply steps converge; failure notes mended; doc/headroom.txt keeps each block's worst device.
+     - tests/test_headroom_summary.py; rows startup and startup_release on the startup bench with the real loads at tt, slow and fast (bias and 3 kHz section extracted): settle_us at most 54.8, 72.2 and 45.9 us, kick node at most 17.1, 13.7 and 20.0 mV. The 100 kHz transconductors' bias node, the largest gate load, settles 216 to 360 us after the 1 us ramp at code 0 (load_settle_us, printed for the record and held by no row).
 
 The fourth section
 ------------------

@@ -304,13 +304,24 @@ loop, so the loop cannot latch with the sinks off. The node reads 4.46 GOhm at f
 
 A start-up bench too heavy with the real loads
 ----------------------------------------------
-The start-up bench first loaded the bias with the four whole sections and the TIA. At 27 and 85 C its
-1 us ramp ran for more than 16 minutes without finishing (tt, schematic), since the sections' MIM
-nodes and their common-mode loops settle slowly from rest. The bench now loads each output with the
-transconductors and the CMFB that take it, outputs held at mid-supply, so every bias input is the
-real one and no loop of theirs is simulated. A run of four ramps took 2 to 4 minutes at tt on the
-schematic, but in a whole signoff run with the extracted bias the runs at 27 C had not finished after
-more than 40 minutes. The bench went back to receiver diodes, and the real loads stay an open item.
+The start-up bench first loaded the bias with the four whole sections and the TIA, and then with the
+transconductors and CMFBs alone, outputs held at mid-supply. On the schematic a run of four ramps took 2
+to 4 minutes at tt, but in a whole signoff run, with the bias and the 3 kHz section extracted, the runs
+at 27 C had not finished after more than 40 minutes, and the bench went back to receiver diodes.
+
+The time went into Newton iterations while the 1 ms ramp was still low, not into the sections' slow
+nodes. At ngspice's default vntol of 1 uV each time point took about 23 iterations, and the first 100 us
+of that ramp ran for more than 8 minutes (tt, 27 C). The extracted 3 kHz section was the worst, through
+its wiring capacitance from VDD to the mirror gates (about 0.26 pF each). Without its coupling
+capacitors, or with the schematic section, the first 5 us took 2 to 7 iterations a point against 25. At
+fast and 85 C every section added iterations at low supply, even at 100 uV. The bench now uses KLU and a
+vntol of 1 mV, and loads the bias with the TIA and the four sections as field_sieve wires them. The
+settled I_ref and kick node read the same to seven digits at 1 uV, 100 uV and 1 mV (tt, code 0), and
+settle_us moved by at most 3.4 us between 100 uV and 1 mV over the three corners and the four supply and
+temperature ends. A run at reltol 1e-4 with 0.2 us steps put the tt, code 0, 1 us figure at 51.2 us
+against the bench's 54.8 us, so the bench reads a few microseconds long. A run of four ramps now takes
+89 to 114 CPU seconds at tt and slow and 87 to 146 at fast, on a machine shared with other runs (bias
+and 3 kHz section extracted).
 
 Output common mode above the reference
 --------------------------------------
