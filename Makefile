@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 main: deps layout model
 	signoff sim signoff/fieldsieve.toml chain --corner tt --out build/main
-	@grep -E "section|z1k" build/main/spec/chain/tt/post.log
+	@grep -E "section|z1k|z100" build/main/spec/chain/tt/post.log
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/sieve_*.py))
 

@@ -3,18 +3,20 @@
 field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-enhanced sensing, a SKY130 hard macro. It turns the fluctuating current of a heated resistive or MOSFET gas sensor into four band-limited differential voltages, whose variances the chip's ADC and DSP read as a gas signature. A 1 MΩ transimpedance amplifier (TIA) feeds four fully differential first-order gm-C low-pass sections at 500 Hz, 3 kHz, 20 kHz and 100 kHz. A constant-gm bias makes every transconductance track 1/R of one resistor string, so one 5-bit code trims all four corners at production test. The macro shares a 1.8 V supply with the chip's digital logic. It contains no logic: the trim bits are pins and the 0.9 V reference comes from outside.
 
 ```
-                        +-------------------------------------------+
-  IIN  o---+            |  TIA                                      |
-           |   Rf (1.027 MOhm) || Cf 0.2 pF                         |
-  sensor   +--/\/\/\---||-----+     |                              |
-  (bench)  |                  |     |           +----------------+ |   OUT3P/N
-           +---|-\  opamp     +-----+--vtia-+-->| lowpass_3k     |-+--o
-               |  >-----------+             |   +----------------+ |   OUT20P/N
-  VREF o---+---|+/                          +-->| lowpass_20k    |-+--o
-           |                                |   +----------------+ |   OUT100P/N
-           +-- (-) input of every section   +-->| lowpass_100k   |-+--o
-               and CMFB reference               +----------------+ |
-  TRIM[4:0] o--> bias: beta multiplier, start-up, trimmed string --+ (currents to all)
+                        +---------------------------------------------+
+  IIN  o---+            |  TIA                                        |
+           |   Rf (1.073 MOhm) || Cf 0.194 pF                         |
+  sensor   +--/\/\/\---||-----+     |                                |
+  (bench)  |                  |     |           +------------------+ |   OUT500P/N
+           +---|-\  opamp     +-----+--vtia-+-->| lowpass_500      |-+--o
+               |  >-----------+             |   +------------------+ |   OUT3P/N
+  VREF o---+---|+/                          +-->| lowpass_3k       |-+--o
+           |                                |   +------------------+ |   OUT20P/N
+           |                                +-->| lowpass_20k      |-+--o
+           |                                |   +------------------+ |   OUT100P/N
+           +-- (-) input of every section   +-->| lowpass_100k     |-+--o
+               and CMFB reference               +------------------+ |
+  TRIM[4:0] o--> bias: beta multiplier, start-up, trimmed string -----+ (currents to all)
 ```
 
 ## Datasheet
@@ -23,13 +25,13 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-The first stage (three sections) was signed off by `SIGNOFF PASS` on 2026-12-22; its figures are in the datasheet. The second stage has added the 500 Hz section (OUT500P/N), an IIN pad estimate of the kit's ESD diodes and 2.3 pF in every sensor bench, res_xhigh_po feedback with a res_high_po share (1.073 MΩ), output common modes held on VREF by ratio, and the 3 kHz section redrawn with its rows written out. Single benches with `signoff sim` on the merged design, bias and 3 kHz section extracted and the other blocks schematic, gave: the 500 Hz channel's 100 Hz transimpedance 120.04 dBΩ at tt (chain), trim within -1.38 to +1.76 % at tt with 8 samples (all four channels), the TIA's margin with the pad at least 48.1 degrees at fast, and the drawn 3 kHz section's supply ripple at most 0.0067 mV. The CI run's wall time and verdict for this design are recorded in the closing run of `.ci/run`; `make mismatch`, `make crossings`, `make headroom`, `make records` and `make dc-range` have not yet been run with four sections, so the records in `doc/` still describe three.
+The first stage (three sections) was signed off by `SIGNOFF PASS` on 2026-12-22; its figures are in the datasheet. The second stage has added the 500 Hz section (OUT500P/N), an IIN pad estimate of the kit's ESD diodes and 2.3 pF in every sensor bench, res_xhigh_po feedback with a res_high_po share (1.073 MΩ), output common modes held on VREF by ratio, the 3 kHz section redrawn with its rows written out, wire estimates on the 20 kHz and 100 kHz outputs scaled from the drawn 3 kHz section (their nodes and Gm three times larger, so the non-MIM share stays under 11 %), and a start-up bench that loads the bias with the TIA and the four sections. The CI figures and wall time are under Use; `make crossings` has not been run with four sections, so `doc/crossings.rst` still describes three.
 
-Open items are listed in `signoff/pending`: the decimator and its flow rows, the servo, the modulators, the clock buffer, the drawing of the remaining blocks and the top level, and the 20 kHz and 100 kHz wire estimates.
+Open items are listed in `signoff/pending`: the decimator and its flow rows, the servo, the modulators, the clock buffer, and the drawing of the remaining blocks and the top level.
 
 ## Model and production trim
 
-The real-number model (`model/`) is a SystemVerilog description of the TIA and the three sections, discrete-time at 4 MHz with an exact update of each pole pair. It takes its figures from the transistors of the same corner and draw: each section's Gm, node capacitance and mirror pole at codes 0, 16 and 31, the TIA's transimpedance and second-order terms, the noise densities from .noise and the supply gains at 10 kHz. The tester task (`tester/`) finds the trim code on the model by a binary search of the five bits with a 1 kHz and a 20 kHz tone of 0.03 µApp, then keeps the nearer of the code found and the next. Every bench characterises the model from its own transistors, runs the task on it in Verilator, and judges the transistors at the code the task found, in the same ngspice process (`benches/trim_search.spice`).
+The real-number model (`model/`) is a SystemVerilog description of the TIA and the four sections, discrete-time at 4 MHz with an exact update of each pole pair. It takes its figures from the transistors of the same corner and draw: each section's Gm, node capacitance and mirror pole at codes 0, 16 and 31, the TIA's transimpedance and second-order terms, the noise densities from .noise and the supply gains at 10 kHz. The tester task (`tester/`) finds the trim code on the model by a binary search of the five bits with a 1 kHz and a 20 kHz tone of 0.03 µApp, then keeps the nearer of the code found and the next. Every bench characterises the model from its own transistors, runs the task on it in Verilator, and judges the transistors at the code the task found, in the same ngspice process (`benches/trim_search.spice`).
 
 The macro has no on-chip logic: the trim bits are pins and the tester is a production program. So no OpenROAD flow applies, and the task's only logic checks are its self-checking bench over the model (row tester) and a reset test in Icarus, which fails on any unknown output.
 
@@ -37,10 +39,10 @@ The macro has no on-chip logic: the trim bits are pins and the tester is a produ
 
 The bias with its trim array and the 3 kHz section are drawn by one klayout.db script each in `layout/`, with the kit's devices drawn directly by the few functions in `layout/devices.py`. `make layout` writes `build/gds/CELL.gds`. Each has a configuration of its own (`signoff/sieve_bias.toml`, `signoff/sieve_lowpass_3k.toml`) with the locked corners and one row on the block alone, which the run above passed with zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match.
 
-| Block | Size | Matching | Own row in the run above |
+| Block | Size | Matching | Own row in the CI run under Use |
 |---|---|---|---|
-| sieve_bias | 93 × 225 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 42.1 µs |
-| sieve_lowpass_3k | 411 × 370 µm | Gm1 and Gm2 input pairs in halves, ABBA, each in a guard ring; CMFB pairs cross-coupled; mirrors, sinks, diodes and tails interleaved; the 16 MIM units in a 4 × 4 common-centroid array inside a ring of 20 dummies | common-mode loop, at least 89.2 degrees |
+| sieve_bias | 95 × 254 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 71.4 µs |
+| sieve_lowpass_3k | 496 × 409 µm | rows written out in the script: input pairs, sinks and common-mode sources in ABBA halves with dummies at every row end; CMFB pairs cross-coupled; each output between VSS shields on one layer; the 16 MIM units in a 4 × 4 common-centroid array inside a ring of dummies under a met5 VSS shield | common-mode loop, at least 89.0 degrees |
 
 ![sieve_bias](doc/layout_bias.png) ![sieve_lowpass_3k](doc/layout_lowpass_3k.png)
 
@@ -52,7 +54,7 @@ The model's supply gain is taken at 10 kHz, the ripple row's frequency, and appl
 
 The tools are those of the `chip` machine image: ngspice 45 with its shared library, Python 3 with NumPy and the klayout module, Verilator and Icarus Verilog, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Build the layouts and the model, then run the whole channel at typical from power-up, which prints the three 1 kHz transimpedances (`z1k_dbohm`):
+Build the layouts and the model, then run the whole channel at typical from power-up, which prints the 1 kHz transimpedances of the 3 kHz, 20 kHz and 100 kHz sections (`z1k_dbohm`) and the 500 Hz section's at 100 Hz (`z100_dbohm`):
 
     make main
 
