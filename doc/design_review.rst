@@ -337,8 +337,8 @@ named there, with the bias and the 3 kHz section extracted and the other blocks 
    * - 39
      - The drawn 3 kHz outputs carry about 0.5 pF of wiring each, the 20 kHz and 100 kHz schematics 50 fF. With 0.45 pF on those two the trim row fails at tt, 8 of 24 values outside 4 %.
      - major
-     - The 20 kHz and 100 kHz schematics carry 0.92 and 1.53 pF per output: the redrawn 3 kHz section's 650 fF (496 x 409 um) scaled by each section's half-perimeter with its rows laid as in the 3 kHz layout script, and 250 um of shielded met3 to its modulator at 0.26 fF/um. So that the non-MIM share stays at 11 % or less, both nodes grew threefold with Gm: the 20 kHz mirror is 2 to 3, the 100 kHz mirror 1 to 3 with its sinks under cascodes, and each has nine MIM units per output and a small gate capacitor. The nodes read 22.36 and 26.36 pF, 10.4 and 10.8 % non-MIM (ac bench at tt). The 500 Hz section carries 0.75 pF.
-     - Row trim at slow and fast with the new estimates, and later make mismatch. Trim bench with 8 samples, bias and 3 kHz section extracted, the rest schematic: all four channels within -1.57 to +2.08 % (tt), -2.60 to +1.84 % (slow) and -0.94 to +2.50 % (fast). make mismatch has not been run with these sections.
+     - Open: the 20 kHz and 100 kHz schematics still carry 50 fF. The redrawn 3 kHz section's 650 fF per output (496 x 409 um) is the figure to scale, with the MIM re-centred and the non-MIM share of the 8 pF nodes kept at 11 % or less. The 500 Hz section carries 0.75 pF.
+     - Listed in signoff/pending (wire_estimates).
    * - 40
      - No capacitance at IIN but the sensor's: the TIA's worst margin is 48.07 degrees, 45.56 with 2 pF more and 38.3 with a 20 pF sensor.
      - major

@@ -373,28 +373,3 @@ Rf is res_xhigh_po again, as nine units each in series with a high_po share, at 
 Rf was re-centred from 1.027 to 1.073 MOhm at 27 C, which leaves the gain row's highest value
 (121.49 dBOhm at slow) and the main row's lowest (118.52 dBOhm at fast) about 0.5 dB inside their limits
 (ac and chain benches, bias and 3 kHz section extracted).
-
-Wire estimates on the 20 kHz and 100 kHz nodes
-----------------------------------------------
-The drawn 3 kHz section's wiring, scaled to each section's extent, and a route to each modulator put
-0.92 pF on every 20 kHz output and 1.42 pF on every 100 kHz output in place of 50 fF. At the old node
-sizes that made the 20 kHz node about 20 % non-MIM and the 100 kHz node about 26 %, against 11 % (the ac
-bench's node capacitance at tt with the added wiring). Three sizings were tried on a deck of each section
-alone on ideal bias currents at tt (schematic, not kept) before the one kept:
-
-- A 1:1 mirror in the 20 kHz section with twice the MIM still left the node above 11 % non-MIM.
-- Two input devices a side and a 1:4 mirror in the 100 kHz section, with eight units a side, reached
-  10.6 %. The mirror devices that keep the pole near 11 fc are then a quarter of the old area, and the
-  section's corner sigma over 40 mismatch draws rose from 0.44 to 0.76 %.
-- A 1:3 mirror in the 100 kHz section with nine units a side left 11.2 %, about a quarter of the non-MIM
-  part being the drains of the 120 sinks on each output.
-
-The 20 kHz mirror is now 2 to 3 and the 100 kHz mirror 1 to 3, each with nine MIM units a side, and the
-100 kHz sinks stand under weak-inversion cascodes biased as in the 500 Hz section, which keeps about
-0.6 pF of drains off each output.
-
-With nine common-mode sources a side the 100 kHz section's cmc node carried nearly three times its old
-gate load, and its common-mode loop kept only 43.9 degrees at fast, 85 C, 1.98 V and code 31 (cmfb_loop
-bench, bias and 3 kHz section extracted). Six sources a side, with the sinks cut to 13/9 of the mirror output, bring it to 59.5 degrees
-there. The nodes read 22.36 and 26.34 pF at tt, 10.4 and 10.8 % non-MIM (ac bench, bias and 3 kHz section
-extracted, the rest schematic).
