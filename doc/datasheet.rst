@@ -356,7 +356,7 @@ The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VR
 
 Each section is a fully differential first-order gm-C low-pass. The input transconductor (Gm1) drives two MIM capacitors to VSS, a load transconductor (Gm2) with crossed inputs sets the pole, and a common-mode feedback amplifier holds the output common mode at VREF. Each transconductor divides its output current in a PMOS output mirror (30:1, 5:1, 2:1 and 1:1 in the 500 Hz, 3 kHz, 20 kHz and 100 kHz sections), whose pole lies about twelve times above the section's corner and raises the corner by about a tenth. The 500 Hz section's division is series-parallel, of units of W = 1.2 µm and L = 20 µm, with cascoded sinks. Every input device is two halves of the bias core's W/L at its current, so the four sections track each other over process, temperature and code.
 
-The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. A start-up branch pulls the core's gate nodes until a sense device sees the core current, then lets go entirely.
+The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. A start-up branch pulls the core's gate nodes until a sense device sees the core current, then lets go entirely. After a 1 µs supply ramp the reference current settles within 55 to 72 µs at the corners' own conditions, and the largest bias node, the 100 kHz transconductors' (about 245 pF of gate), comes within 2 mV of its final voltage 216 to 360 µs after the ramp at code 0 and 91 to 159 µs at code 31 (start-up bench with the TIA and the four sections as loads, tt, slow and fast, bias and 3 kHz section extracted, the rest schematic). The channel is ready to read about 0.4 ms after power-up.
 
 Trim range
 ----------

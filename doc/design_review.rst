@@ -337,8 +337,8 @@ named there, with the bias and the 3 kHz section extracted and the other blocks 
    * - 39
      - The drawn 3 kHz outputs carry about 0.5 pF of wiring each, the 20 kHz and 100 kHz schematics 50 fF. With 0.45 pF on those two the trim row fails at tt, 8 of 24 values outside 4 %.
      - major
-     - Open: the 20 kHz and 100 kHz schematics still carry 50 fF. The redrawn 3 kHz section's 650 fF per output (496 x 409 um) is the figure to scale, with the MIM re-centred and the non-MIM share of the 8 pF nodes kept at 11 % or less. The 500 Hz section carries 0.75 pF.
-     - Listed in signoff/pending (wire_estimates).
+     - Open: the 20 kHz and 100 kHz schematics still carry 50 fF. Scaled from the redrawn 3 kHz section's 650 fF per output (496 x 409 um) with a route to a modulator, the estimates are 0.92 and 1.42 to 1.53 pF, about 20 % and 27 % of an 8 pF node against 11 %. The sizing that met 11 % by growing both nodes threefold was withdrawn after review (rows 53 to 58). The 500 Hz section carries 0.75 pF.
+     - Listed in signoff/pending (wire_estimates). Trim rows with 0.45 pF on both nodes fail at tt (review); the withdrawn sizing passed them (-2.60 to +2.50 %, 8 samples).
    * - 40
      - No capacitance at IIN but the sensor's: the TIA's worst margin is 48.07 degrees, 45.56 with 2 pF more and 38.3 with a 20 pF sensor.
      - major
@@ -429,3 +429,61 @@ against 1 % of the divided branch), the division's matching (sigma of the ratio 
 at 1 kHz with 0.2 uApp (0.61 % at slow), the common-mode loop's crossover near 0.6 kHz with its next pole
 near 7 kHz, start-up from either rail, the 100 Hz gain reading, the supply current (about 2 uA) and headroom
 at slow and cold.
+
+The 20 kHz and 100 kHz nodes with wire estimates
+-------------------------------------------------
+
+The drawn 3 kHz section's 650 fF per output, scaled by each section's half-perimeter with its rows laid as
+in the 3 kHz script, and 250 um of shielded met3 to a modulator at 0.26 fF/um, give 0.92 pF on each 20 kHz
+output and 1.42 to 1.53 pF on each 100 kHz output. At the plan's 8 pF that is about 20 % and 27 % of the
+node outside the MIM, against 11 %. A sizing that kept the share under 11 % grew both nodes and their Gm
+threefold (20 kHz mirror 2 to 3, 100 kHz mirror 1 to 3 with cascoded sinks, nine MIM units per output).
+It passed the trim row at every corner with 8 samples (-2.60 to +2.50 %, trim bench, bias and 3 kHz
+section extracted, the rest schematic). A reader who had no part in it was given the requirements, the
+plan and the netlists, and broke it with the cases below, worked by arithmetic and by decks of one section
+on its bias (schematic). The sizing was withdrawn, the sections keep the plan's 8 pF nodes and 50 fF
+estimates, and the item stays in signoff/pending (wire_estimates).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 53
+     - The grown 100 kHz section has a second stable state with both outputs low. With its pair off, the load transconductor's cascodes stay biased and its sinks take 26 I_ref per output, the mirror gives 9 and the twelve common-mode sources at most 15.3. Started at 0.3 V at code 31 the outputs settle at 0.326 V (tt), 0.540 V (slow) and 0.351 V (fast), and a 50 nA common-mode kick leaves them there.
+     - critical
+     - Sizing withdrawn. A section lifts itself only if its sinks carry more than 1.5 times the mirror output (the 8 pF sections carry 5/3 and 1.75); a later sizing needs that margin, or a pull-down on the cascode bias, and a row that starts the outputs at 0.3 V.
+     - The reader's operating-point decks at tt, slow and fast (schematic); signoff/pending (wire_estimates).
+   * - 54
+     - The grown sections need blocks of about 580 x 605 um and 472 x 1415 um, 1.02 to 1.09 mm2 of the 0.75 mm2 planned for the whole macro, mostly sink units.
+     - major
+     - Sizing withdrawn. Sinks of fewer, shorter units would cut the area, since their error goes only to the common-mode loop.
+     - signoff/pending (wire_estimates).
+   * - 55
+     - The 100 kHz mirror units fell to 0.39 of their area at a 1 to 3 ratio. In a make mismatch run at tt stopped after 20 of 30 draws, the 100 kHz channel's sigma read 0.95 % against 0.79 % in the recorded three-section run, and the 100 kHz against 20 kHz sigma 0.74 % against the plan's 0.43 %.
+     - major
+     - Sizing withdrawn.
+     - The partial make mismatch run at tt (stopped when the sizing was withdrawn).
+   * - 56
+     - The 100 kHz bias node's gate area rose from 28,800 to 54,400 um2 on 2 I_ref, and its settling within 2 mV after a 1 us supply ramp from 309 to 561 us (tt, code 0, the reader's deck of the section on its bias, schematic), past the start-up bench's 400 us window.
+     - major
+     - Sizing withdrawn. The start-up bench prints load_settle_us for the largest bias node, which no row holds.
+     - Start-up bench (load_settle_us).
+   * - 57
+     - The 100 kHz wire estimate used two block lengths (1415 and 1562 um); with 1.53 pF the share was 11.2 %.
+     - minor
+     - Sizing withdrawn.
+     - None.
+   * - 58
+     - Transistors in the whole macro rise from 1491 to 1981, a third more CPU in every whole-macro run of CI.
+     - minor
+     - Sizing withdrawn.
+     - CI wall time in the README.
+
+The reader also checked and found to close: headroom at tt and slow (sinks in weak inversion at 0.42 V),
+the mirror poles at 13 to 14 times the corner, output resistance at tt, the common-mode loops, the supply
+current (about 68 uA), the TIA's load and the noise.

@@ -373,3 +373,19 @@ Rf is res_xhigh_po again, as nine units each in series with a high_po share, at 
 Rf was re-centred from 1.027 to 1.073 MOhm at 27 C, which leaves the gain row's highest value
 (121.49 dBOhm at slow) and the main row's lowest (118.52 dBOhm at fast) about 0.5 dB inside their limits
 (ac and chain benches, bias and 3 kHz section extracted).
+
+Wire estimates on the 20 kHz and 100 kHz nodes
+----------------------------------------------
+The drawn 3 kHz section's wiring, scaled to each section's extent, and a route to each modulator put
+0.92 pF on every 20 kHz output and 1.42 to 1.53 pF on every 100 kHz output in place of 50 fF. At the
+plan's 8 pF nodes that is about 20 % and 27 % non-MIM against 11 % (the ac bench's node capacitance at tt
+with the added wiring). Four sizings were tried. Three, on a deck of each section alone on ideal bias
+currents at tt (schematic, not kept), missed: a 1:1 mirror in the 20 kHz section with twice the MIM stayed
+above 11 %; two input devices a side and a 1:4 mirror in the 100 kHz section reached 10.6 % but raised the
+corner's sigma over 40 draws from 0.44 to 0.76 %; a 1:3 mirror with nine MIM units a side left 11.2 %. The
+fourth grew both nodes threefold (20 kHz mirror 2 to 3, 100 kHz mirror 1 to 3 with cascoded sinks, nine
+MIM units a side), read 10.4 and 10.8 % non-MIM and passed the trim row at every corner (-2.60 to +2.50 %,
+8 samples, trim bench). Review then showed a latched state of the 100 kHz section with both outputs near
+0.33 V, about 1 mm2 of area, a wider 100 kHz mismatch and a 100 kHz bias node that settles in 561 us
+(design_review.rst rows 53 to 58). That sizing was withdrawn. The sections keep their 8 pF nodes and 50 fF
+estimates, and the item stays open with the fourth sizing as its best figure.

@@ -25,9 +25,9 @@ field-sieve is the analog readout channel of a gas-sensor chip for fluctuation-e
 
 ## Results
 
-The first stage (three sections) was signed off by `SIGNOFF PASS` on 2026-12-22; its figures are in the datasheet. The second stage has added the 500 Hz section (OUT500P/N), an IIN pad estimate of the kit's ESD diodes and 2.3 pF in every sensor bench, res_xhigh_po feedback with a res_high_po share (1.073 MΩ), output common modes held on VREF by ratio, the 3 kHz section redrawn with its rows written out, wire estimates on the 20 kHz and 100 kHz outputs scaled from the drawn 3 kHz section (their nodes and Gm three times larger, so the non-MIM share stays under 11 %), and a start-up bench that loads the bias with the TIA and the four sections. The CI figures and wall time are under Use; `make crossings` has not been run with four sections, so `doc/crossings.rst` still describes three.
+The first stage (three sections) was signed off by `SIGNOFF PASS` on 2026-12-22; its figures are in the datasheet. The second stage has added the 500 Hz section (OUT500P/N), an IIN pad estimate of the kit's ESD diodes and 2.3 pF in every sensor bench, res_xhigh_po feedback with a res_high_po share (1.073 MΩ), output common modes held on VREF by ratio, the 3 kHz section redrawn with its rows written out, and a start-up bench that loads the bias with the TIA and the four sections. The CI figures and wall time are under Use; `make mismatch`, `make crossings` and `make headroom` have not been run with four sections, so `doc/mismatch.rst`, `doc/crossings.rst` and `doc/headroom.txt` still describe three.
 
-Open items are listed in `signoff/pending`: the decimator and its flow rows, the servo, the modulators, the clock buffer, and the drawing of the remaining blocks and the top level.
+Open items are listed in `signoff/pending`: the decimator and its flow rows, the servo, the modulators, the clock buffer, the drawing of the remaining blocks and the top level, and the 20 kHz and 100 kHz wire estimates, whose sizing for 11 % non-MIM was withdrawn after review (doc/design_review.rst).
 
 ## Model and production trim
 
