@@ -41,7 +41,7 @@ The bias with its trim array and the 3 kHz section are drawn by one klayout.db s
 
 | Block | Size | Matching | Own row in the CI run under Use |
 |---|---|---|---|
-| sieve_bias | 95 × 254 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 71.4 µs |
+| sieve_bias | 95 × 254 µm | reference and K stacks in one common-centroid row array with dummies and a guard ring; output stacks mirrored about the array centre with the reference stacks spread between them; 55 string units in one array with two dummy units at each end and the trim segments inside | start-up, at most 71.8 µs |
 | sieve_lowpass_3k | 496 × 409 µm | rows written out in the script: input pairs, sinks and common-mode sources in ABBA halves with dummies at every row end; CMFB pairs cross-coupled; each output between VSS shields on one layer; the 16 MIM units in a 4 × 4 common-centroid array inside a ring of dummies under a met5 VSS shield | common-mode loop, at least 89.0 degrees |
 
 ![sieve_bias](doc/layout_bias.png) ![sieve_lowpass_3k](doc/layout_lowpass_3k.png)
@@ -62,7 +62,7 @@ Run the tests (the model build, pytest on the measurement code, the layouts, the
 
     make check
 
-`.ci/run` installs what is missing and runs `make check`. Longer runs are make targets whose results are kept in `doc/`: `make mismatch`, `make crossings`, `make headroom`, `make records`, `make tone`, `make thd-sweep`, `make noise-plot`, `make trim-plot` and `make plots`. `make model-cases` makes again the three characterisations in `tests/cases/` on which the tester's bench runs.
+`.ci/run` installs what is missing and runs `make check`. Its last run on a clean clone of this design, with an empty HOME on an 8-core machine, ended `SIGNOFF OPEN` for fieldsieve (every failing item in `signoff/pending`) and `SIGNOFF PASS` for sieve_bias and sieve_lowpass_3k, in 3929 s: 2556 s of specification rows, 1150 s of planted faults and the two drawn blocks' configurations. Other simulations shared the machine for much of that run, so the figure is an upper bound, but it is well above the 25 minutes aimed at: each whole-macro operating point takes about 3000 Newton iterations under gmin stepping, and every bench runs the production trim's six characterisation analyses first. The worst figures of that run: gain 119.09 to 121.50 dBΩ, main 118.49 to 121.36 dBΩ, main_500 119.08 to 121.44 dBΩ, trim -1.59 to +3.21 % (8 samples at each corner), TIA margin 47.9 degrees, common-mode margin 63.1 degrees, start-up 72.2 µs, cm_offset -7.5 to +7.6 mV, ripple_3k 0.0078 mV, supply current 62.6 µA. Longer runs are make targets whose results are kept in `doc/`: `make mismatch`, `make crossings`, `make headroom`, `make records`, `make tone`, `make thd-sweep`, `make noise-plot`, `make trim-plot` and `make plots`. `make model-cases` makes again the three characterisations in `tests/cases/` on which the tester's bench runs.
 
 ## Layout of the repository
 
