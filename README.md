@@ -62,7 +62,7 @@ Run the tests (the model build, pytest on the measurement code, the layouts, the
 
     make check
 
-`.ci/run` installs what is missing and runs `make check`. Its last run on a clean clone of this design, with an empty HOME on an 8-core machine, ended `SIGNOFF OPEN` for fieldsieve (every failing item in `signoff/pending`) and `SIGNOFF PASS` for sieve_bias and sieve_lowpass_3k, in 3929 s: 2556 s of specification rows, 1150 s of planted faults and the two drawn blocks' configurations. Other simulations shared the machine for much of that run, so the figure is an upper bound, but it is well above the 25 minutes aimed at: each whole-macro operating point takes about 3000 Newton iterations under gmin stepping, and every bench runs the production trim's six characterisation analyses first. The worst figures of that run: gain 119.09 to 121.50 dBΩ, main 118.49 to 121.36 dBΩ, main_500 119.08 to 121.44 dBΩ, trim -1.59 to +3.21 % (8 samples at each corner), TIA margin 47.9 degrees, common-mode margin 63.1 degrees, start-up 72.2 µs, cm_offset -7.5 to +7.6 mV, ripple_3k 0.0078 mV, supply current 62.6 µA. Longer runs are make targets whose results are kept in `doc/`: `make mismatch`, `make crossings`, `make headroom`, `make records`, `make tone`, `make thd-sweep`, `make noise-plot`, `make trim-plot` and `make plots`. `make model-cases` makes again the three characterisations in `tests/cases/` on which the tester's bench runs.
+`.ci/run` installs what is missing and runs `make check`. Its last run on a clean clone of this design, with an empty HOME on an 8-core machine, ended `SIGNOFF OPEN` for fieldsieve (every failing item in `signoff/pending`) and `SIGNOFF PASS` for sieve_bias and sieve_lowpass_3k, in 3929 s: 2556 s of specification rows, 1150 s of planted faults and the two drawn blocks' configurations. Other simulations shared the machine for much of that run, so the figure is an upper bound, but it is well above the 25 minutes aimed at: each whole-macro operating point takes about 3000 Newton iterations under gmin stepping, and most benches run the production trim's six characterisation analyses first. The worst figures of that run: gain 119.09 to 121.50 dBΩ, main 118.49 to 121.36 dBΩ, main_500 119.08 to 121.44 dBΩ, trim -1.59 to +3.21 % (8 samples at each corner), TIA margin 47.9 degrees, common-mode margin 63.1 degrees, start-up 72.2 µs, cm_offset -7.5 to +7.6 mV, ripple_3k 0.0078 mV, supply current 62.6 µA. Longer runs are make targets whose results are kept in `doc/`: `make mismatch`, `make crossings`, `make headroom`, `make records`, `make tone`, `make thd-sweep`, `make noise-plot`, `make trim-plot` and `make plots`. `make model-cases` makes again the three characterisations in `tests/cases/` on which the tester's bench runs.
 
 ## Layout of the repository
 
