@@ -105,17 +105,17 @@ The three corners are tt (27 °C, 1.8 V), slow (ss, 0 °C, 1.62 V, resistors and
      - pF
      - every bench
    * - OUTxP, OUTxN
-     - differential signal at 1 kHz, at which THD is at most 1.4 %
+     - differential signal at 1 kHz, at which THD is at most 1.4 %, at the three corners' own temperature and supply only. At 0 °C and 1.62 V the 3 kHz section exceeds 1.4 % at that swing.
      -
      - 0.2
      - Vpp
      - thd bench, tt, slow and fast
    * - OUTxP, OUTxN
-     - common mode less VREF
+     - common mode less VREF, for nominal parts. Mismatch samples lie outside ±10 mV.
      - -10
      - 10
      - mV
-     - hold bench (row cm_offset), tt, slow and fast
+     - hold bench (row cm_offset, nominal parts), tt, slow and fast
 
 IIN
 ~~~
@@ -198,7 +198,7 @@ VREF drives the TIA's positive input, the negative input of every section and th
      - 0.57 %
      - 7.3 mV
 
-The passband transimpedance moved by at most 0.01 dB over ±100 mV. The 0.85 to 0.95 V range in the pin limits keeps every corner within 1 % and the common mode within the cm_offset row's 10 mV. With 10 nF at the pin, a source resistance of 1, 10 and 100 kΩ gave the same input noise of the 100 kHz channel from 1 Hz to 100 kHz to four digits (0.1057, 0.0902 and 0.1350 nA at tt, slow and fast from .noise), since the capacitor shunts the source's noise.
+The passband transimpedance moved by at most 0.01 dB over ±100 mV. The 0.85 to 0.95 V range in the pin limits keeps every corner within 1 % and the common mode of nominal parts within the cm_offset row's 10 mV. With 10 nF at the pin, a source resistance of 1, 10 and 100 kΩ gave the same input noise of the 100 kHz channel from 1 Hz to 100 kHz to four digits (0.1057, 0.0902 and 0.1350 nA at tt, slow and fast from .noise), since the capacitor shunts the source's noise.
 
 TRIM4 to TRIM0
 ~~~~~~~~~~~~~~
@@ -310,7 +310,7 @@ The specification's THD row drives 0.2 µApp at 1 kHz into IIN, which gives abou
 
 The common-mode loop of each section holds its output common mode at VREF, so the common mode does not follow the signal.
 
-.. list-table:: Output common mode less VREF, the value furthest from zero at 27 °C and 1.8 V and at the four ends of 0 to 85 °C and 1.62 to 1.98 V (hold bench, row cm_offset)
+.. list-table:: Output common mode less VREF of nominal parts (mismatch samples lie outside ±10 mV), the value furthest from zero at 27 °C and 1.8 V and at the four ends of 0 to 85 °C and 1.62 to 1.98 V (hold bench, row cm_offset)
    :header-rows: 1
 
    * - Corner
@@ -356,7 +356,7 @@ The sensor current enters IIN, which the TIA holds at VREF. The TIA output is VR
 
 Each section is a fully differential first-order gm-C low-pass. The input transconductor (Gm1) drives two MIM capacitors to VSS, a load transconductor (Gm2) with crossed inputs sets the pole, and a common-mode feedback amplifier holds the output common mode at VREF. Each transconductor divides its output current in a PMOS output mirror (30:1, 5:1, 2:1 and 1:1 in the 500 Hz, 3 kHz, 20 kHz and 100 kHz sections), whose pole lies about twelve times above the section's corner and raises the corner by about a tenth. The 500 Hz section's division is series-parallel, of units of W = 1.2 µm and L = 20 µm, with cascoded sinks. Every input device is two halves of the bias core's W/L at its current, so the four sections track each other over process, temperature and code.
 
-The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. A start-up branch pulls the core's gate nodes until a sense device sees the core current, then lets go entirely. After a 1 µs supply ramp the reference current settles within 55 to 72 µs at the corners' own conditions, and the largest bias node, the 100 kHz transconductors' (about 245 pF of gate), comes within 2 mV of its final voltage 216 to 360 µs after the ramp at code 0 and 91 to 159 µs at code 31 (start-up bench with the TIA and the four sections as loads, tt, slow and fast, bias and 3 kHz section extracted, the rest schematic). The channel is ready to read about 0.4 ms after power-up.
+The bias is an NMOS beta multiplier with K = 4 and self-biased cascodes. Its resistor is a string of 55 identical units of about 15 kΩ, each a res_xhigh_po in series with a res_high_po, whose mix gives the string a temperature coefficient of about -0.45e-3/K. A start-up branch pulls the core's gate nodes until a sense device sees the core current, then lets go entirely. After a 1 µs supply ramp the reference current settles within 55 to 72 µs at the corners' own conditions, and the largest bias node, the 100 kHz transconductors' (about 245 pF of gate), comes within 2 mV of its final voltage 216 to 360 µs after the ramp at code 0 and 91 to 159 µs at code 31 (start-up bench with the TIA and the four sections as loads, tt, slow and fast, bias and 3 kHz section extracted, the rest schematic). The outputs settle after the bias. After a fast supply ramp the output common mode of the 3 kHz and 500 Hz sections is still settling when the bias has settled, so the outputs are not ready to read then. The start-up bench reads only the bias, and no run measures when the outputs are ready.
 
 Trim range
 ----------
