@@ -115,7 +115,7 @@ The three corners are tt (27 °C, 1.8 V), slow (ss, 0 °C, 1.62 V, resistors and
      - -10
      - 10
      - mV
-     - hold bench (row cm_offset, nominal parts), tt, slow and fast
+     - hold bench (row cm_offset), tt, slow and fast
 
 IIN
 ~~~
